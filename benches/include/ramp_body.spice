@@ -1,0 +1,41 @@
+* Full-scale ramp through the whole converter, one sample each period. The deck sets period.
+
+.include ../../spice/dauflash_analog.spice
+.include ../../spice/encoder_cosim.spice
+.include bench_sources.spice
+
+.param warmup=4
+.param samples=64
+.param vstart=0.25
+.param vstop=0.95
+.param latency=2
+
+* INPUT: 50 OHM SOURCE, RAMP STARTING AT THE FIRST COUNTED HOLD EDGE
+vinput input_src 0 pwl(0 {vstart} {warmup*period+period/2} {vstart} {(warmup+samples-1)*period+period/2} {vstop} {(warmup+samples+latency+2)*period} {vstop})
+rinput input_src vin 50
+
+xadc vin vrefp vrefn clk enc_clk t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdd 0 dauflash_analog
+xencoder enc_clk rst_n t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 d0 d1 d2 d3 vdd 0 encoder_cosim
+
+.tran 10p {(warmup+samples+latency+1.75)*period}
+
+.control
+save v(d0) v(d1) v(d2) v(d3) v(vin)
+run
+
+* CODES
+* Sample k is read a quarter period before the end of its output cycle. scripts/codes.tcl counts them.
+let nsamples = $&samples
+let index = 0
+while index < nsamples
+  let time_read = ($&warmup + index + $&latency + 1.75) * $&period
+  meas tran bit0 find v(d0) at=$&time_read
+  meas tran bit1 find v(d1) at=$&time_read
+  meas tran bit2 find v(d2) at=$&time_read
+  meas tran bit3 find v(d3) at=$&time_read
+  let code = (bit0 > 0.5) + 2*(bit1 > 0.5) + 4*(bit2 > 0.5) + 8*(bit3 > 0.5)
+  echo "sample $&index code $&code"
+  let index = index + 1
+end
+rusage totaltime
+.endc

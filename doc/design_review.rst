@@ -1,0 +1,101 @@
+Design review findings
+======================
+
+The plan was reviewed before design work by reading it against the specification, and every
+finding below was fixed in the plan before the circuits were designed. A second reading of the
+plan added S1 to S3. Each row names the bench or the recorded run that covers it. Benches run in
+CI through ``signoff run signoff/dauflash.toml`` at all five corners unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At 0.9 V every NMOS slice forms its input channel at the decision while every PMOS slice
+       is off, so eight slices pull 16 to 35 mV out of a 1.5 pF hold node.
+     - high
+     - Each slice cancels its own kick with clocked replica devices on both inputs.
+       Budget 0.5 fC net per slice.
+     - ``ped_kick`` at 0.3, 0.3375, 0.8625 and 0.9 V, kick and pedestal printed apart.
+   * - R2
+     - A half-size dummy on trk_b forms no channel near 0.9 V, so the pedestal is not cancelled at
+       the top of the range, and a larger Ch does not help at a fixed time constant.
+     - high
+     - Ch near 1.5 pF, time constant budget 0.4 ns, pedestal cancelled by a cap_cmim from trk_b
+       onto vh. Budget 3 mV.
+     - ``ped_kick`` with the comparators held in reset.
+   * - R3
+     - PMOS slice 7 (0.5625 V) may be left in weak inversion at ss_cold and miss 1.5 ns.
+     - high
+     - Threshold against length was simulated first and the PMOS pair takes the length with the
+       lowest threshold. Slice 7 gets a complementary NMOS pair only if less than 20 mV of
+       overdrive is left.
+     - The threshold sweep in *Threshold against length*, and ``cmp_decide`` at ss_cold on slices 6,
+       7 and 8.
+   * - R4
+     - The charge-worst corner (ff, 1.32 V, 85 C) was missing.
+     - medium
+     - Fifth corner ff_hot.
+     - Every row runs at ff_hot.
+   * - R5
+     - Offsets were to be measured on the central slices, whose gain hides the latch mismatch.
+     - medium
+     - Offset rows measure the end slices (0.3375 V PMOS, 0.8625 V NMOS). Central slices are
+       printed beside them.
+     - ``offset_p`` and ``offset_n``, 30 fixed-seed samples at tt.
+   * - R6
+     - A mid-code start-up test cannot see a half-charged boost capacitor, and slow tap decoupling
+       needs many cycles to settle.
+     - medium
+     - The start-up input alternates between mid-code 1 and mid-code 14 and the bench prints the
+       boost capacitor's voltage at each hold edge. R_seg times C_tap is about 50 ps.
+     - ``startup``. The planted fault that weakens the boost charging device is not built yet
+       and is listed as open.
+   * - R7
+     - Reading th_settle at the 50 % point of the gate fall reads after the switch has opened.
+     - medium
+     - Error read at the 90 % point of the gate's fall, in both directions.
+     - ``th_settle``.
+   * - R8
+     - The encoder clocked from the bench clock samples a slow slice too early.
+     - medium
+     - ``dauflash_analog`` exports enc_clk, taken from the reset edge of the comparator clock.
+     - ``ramp`` at every corner, with monotonicity printed.
+   * - R9
+     - The sign-off runs had no CPU time budget.
+     - medium
+     - CPU time of one period measured and tabled in the README. Ramp with 64 samples, offsets by
+       bisection.
+     - The README's run-time table and the wall time that CI prints.
+   * - R10
+     - The stress rule could not hold for the switch's gate to bulk, and the 400 MS/s stretch row
+       had no bench.
+     - low
+     - Rule is abs(Vgs), abs(Vgd) and abs(Vds) at most 1.65 V at 1.32 V. A ``ramp400`` deck.
+     - The stress figure of ``th_settle`` at ff_hot and ff_cold, and ``ramp400``.
+   * - S1
+     - Reading ped_kick after the latch has regenerated misses the kick that the saturated input
+       device leaves uncancelled while the slice integrates.
+     - high
+     - The ped_kick figure is the largest abs(held - tracked) from the clock edge of the slice
+       nearest vin until its latch regenerates. The replica budget holds over the same window.
+     - ``ped_kick``.
+   * - S2
+     - A straight-line pedestal in the model is only offset and gain, which the sine fit removes,
+       so the model can pass SNDR where the transistors miss it.
+     - medium
+     - The model will take pedestal plus kick as a table over the ped_kick inputs at the same
+       corner.
+     - Not built yet. The model is listed as open with this rule in its entry.
+   * - S3
+     - Drawing slices 7 to 10 leaves no ordinary PMOS slice in the drawn core when slice 7 needs
+       the complementary fallback, and cmp_decide would measure slice 7 at 0.3375 and 0.525 V.
+     - medium
+     - The core holds slices 6 to 9. cmp_decide measures 0.3375 and 0.525 V on slice 6,
+       0.5625 V on slice 7, 0.6 V on slice 8 and 0.8625 V on slice 9.
+     - ``cmp_decide`` on the core's slices.

@@ -1,0 +1,28 @@
+* dauflash core: the track-and-hold with slices 6 to 9, the unit that is drawn
+
+.include ../build/netlist/th.spice
+.include ../build/netlist/cmp_p.spice
+.include ../build/netlist/cmp_n.spice
+
+.subckt core vin vh trk trk_b cmpn cmpp tap6 tap7 tap8 tap9 t6 t7 t8 t9 vdd vss
+
+* TRACK-AND-HOLD
+xth vin vh trk trk_b vdd vss th
+
+* SLICES 6 TO 9
+* Slices 6 and 7 are the two PMOS slices nearest the split and 8 and 9 the two NMOS ones, so the
+* drawn core holds an ordinary PMOS slice as well as the one with the least headroom.
+xslice6 vh tap6 cmpp t6 t6_b vdd vss cmp_p
+xslice7 vh tap7 cmpp t7 t7_b vdd vss cmp_p
+xslice8 vh tap8 cmpn t8 t8_b vdd vss cmp_n
+xslice9 vh tap9 cmpn t9 t9_b vdd vss cmp_n
+
+* ESTIMATED WIRE LOADS
+* Dropped once the core is drawn and extracted.
+xwire_vh vh vss cparasitic c=30f
+xwire_trk trk vss cparasitic c=10f
+xwire_trk_b trk_b vss cparasitic c=10f
+xwire_cmpn cmpn vss cparasitic c=15f
+xwire_cmpp cmpp vss cparasitic c=15f
+
+.ends core
