@@ -1,0 +1,139 @@
+th_settle: track-and-hold settling after a full-scale step in hold
+
+.include ../build/netlist/th.spice
+.include ../build/netlist/cmp_p.spice
+.include ../build/netlist/cmp_n.spice
+.include ../build/netlist/ladder.spice
+.include sg13g2_stdcell.spice
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.param vdd=1.2 vrefp=0.9 vrefn=0.3
+.param vlow=0.3 vhigh=0.9 clocked=1
+.csparam vlow={vlow} vhigh={vhigh}
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* CLOCK PHASES
+* 125 ps ramps are 100 ps from 10 to 90 %.
+Vtrk trk_src 0 PULSE(0 {vdd} 0 125p 125p 1.875n 4n)
+Vtrkb trk_b_src 0 PULSE({vdd} 0 0 125p 125p 1.875n 4n)
+Rtrk trk_src trk_in 50
+Rtrkb trk_b_src trk_b_in 50
+Xtrk1 trk_n trk_in vdd vss sg13g2_inv_2
+Xtrk2 trk trk_n vdd vss sg13g2_inv_8
+Xtrkb1 trk_b_n trk_b_in vdd vss sg13g2_inv_2
+Xtrkb2 trk_b trk_b_n vdd vss sg13g2_inv_8
+
+* INPUT
+* Steps land in the hold phases at 6.5 ns and 10.5 ns, so the tracks ending at 10 ns and 14 ns
+* see the rising and the falling full-scale step.
+Vin vin_src 0 PWL(0 {vlow} 6.5n {vlow} 6.625n {vhigh} 10.5n {vhigh} 10.625n {vlow})
+Rin vin_src vin 50
+
+* DEVICE UNDER TEST
+Xth vin vh trk trk_b vdd vss th
+
+* REFERENCE LADDER
+Vrefp vrefp_src 0 {vrefp}
+Vrefn vrefn_src 0 {vrefn}
+Rrefp vrefp_src vrefp 50
+Rrefn vrefn_src vrefn 50
+Xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vss ladder
+
+* COMPARATOR CLOCKS
+Vcmpp cmpp_src 0 PULSE({vdd} {vdd * (1 - clocked)} 2.1n 125p 125p 1.875n 4n)
+Vcmpn cmpn_src 0 PULSE(0 {vdd * clocked} 2.1n 125p 125p 1.875n 4n)
+Rcmpp cmpp_src cmpp_in 50
+Rcmpn cmpn_src cmpn_in 50
+Xcmpp1 cmpp_n cmpp_in vdd vss sg13g2_inv_2
+Xcmpp2 cmpp cmpp_n vdd vss sg13g2_inv_8
+Xcmpn1 cmpn_n cmpn_in vdd vss sg13g2_inv_2
+Xcmpn2 cmpn cmpn_n vdd vss sg13g2_inv_8
+
+* HOLD NODE LOAD
+Xcmp1 vh tap1 cmpp q1 qb1 vdd vss cmp_p
+Xcmp2 vh tap2 cmpp q2 qb2 vdd vss cmp_p
+Xcmp3 vh tap3 cmpp q3 qb3 vdd vss cmp_p
+Xcmp4 vh tap4 cmpp q4 qb4 vdd vss cmp_p
+Xcmp5 vh tap5 cmpp q5 qb5 vdd vss cmp_p
+Xcmp6 vh tap6 cmpp q6 qb6 vdd vss cmp_p
+Xcmp7 vh tap7 cmpp q7 qb7 vdd vss cmp_p
+Xcmp8 vh tap8 cmpn q8 qb8 vdd vss cmp_n
+Xcmp9 vh tap9 cmpn q9 qb9 vdd vss cmp_n
+Xcmp10 vh tap10 cmpn q10 qb10 vdd vss cmp_n
+Xcmp11 vh tap11 cmpn q11 qb11 vdd vss cmp_n
+Xcmp12 vh tap12 cmpn q12 qb12 vdd vss cmp_n
+Xcmp13 vh tap13 cmpn q13 qb13 vdd vss cmp_n
+Xcmp14 vh tap14 cmpn q14 qb14 vdd vss cmp_n
+Xcmp15 vh tap15 cmpn q15 qb15 vdd vss cmp_n
+Cwire vh vss 100f
+
+.control
+set num_threads=1
+save v(vin) v(vh) v(trk) v(trk_b) v(vdd) v(vss) v(xth.gate) v(xth.top) v(xth.bot) v(xth.pgate) v(xth.mid)
+tran 5p 14.6n
+let vcb = v(xth.top) - v(xth.bot)
+
+* RISING STEP
+let vg_rise = -1
+let t90_rise = -1
+meas tran vg_rise max v(xth.gate) from=9.0n to=10.0n
+let level = 0.9 * vg_rise
+meas tran t90_rise when v(xth.gate)=$&level fall=1 td=9.9n
+let vh_rise = -1
+if t90_rise > 0
+  meas tran vh_rise find v(vh) at=$&t90_rise
+end
+let vcb_rise = -1
+meas tran vcb_rise find vcb at=10.0n
+
+* FALLING STEP
+let vg_fall = -1
+let t90_fall = -1
+meas tran vg_fall max v(xth.gate) from=13.0n to=14.0n
+let level = 0.9 * vg_fall
+meas tran t90_fall when v(xth.gate)=$&level fall=1 td=13.9n
+let vh_fall = -1
+if t90_fall > 0
+  meas tran vh_fall find v(vh) at=$&t90_fall
+end
+let vcb_fall = -1
+meas tran vcb_fall find vcb at=14.0n
+
+* DEVICE STRESS
+* Every terminal pair of every device in th, except the switch's gate to bulk.
+set hi = ( xth.gate xth.gate vin   xth.gate xth.gate xth.top trk_b    trk_b xth.bot xth.gate vin     xth.pgate xth.pgate trk       trk     xth.pgate vdd     xth.gate trk_b   xth.mid )
+set lo = ( vin      vh       vh    xth.top  vdd      vdd     xth.bot  vss   vss     xth.bot  xth.bot xth.gate  xth.top   xth.pgate xth.bot xth.bot   xth.mid xth.mid  xth.mid vss )
+let stress = 0
+let k = 1
+repeat 20
+  let pair = vecmax(abs(v($hi[$&k]) - v($lo[$&k])))
+  if pair > stress
+    let stress = pair
+  end
+  let k = k + 1
+end
+
+* FIGURES
+if vh_rise > 0 & vh_fall > 0 & vcb_rise > 0 & vcb_fall > 0
+  let error_rise_mv = 1000 * (vh_rise - vhigh)
+  let error_fall_mv = 1000 * (vh_fall - vlow)
+  let error_mv = abs(error_rise_mv)
+  if abs(error_fall_mv) > error_mv
+    let error_mv = abs(error_fall_mv)
+  end
+  let vcb_v = vcb_rise
+  if vcb_fall < vcb_v
+    let vcb_v = vcb_fall
+  end
+  let stress_v = stress
+  print error_mv error_rise_mv error_fall_mv vcb_v stress_v
+else
+  echo th_settle: a measure found nothing, no figures printed
+end
+.endc
+
+.end
