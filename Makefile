@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/dauflash.toml
 CORNER   ?= tt
 
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 export TMPDIR ?= /tmp
 
 .PHONY: all netlists encoder test unit signoff ramp clean

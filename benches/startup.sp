@@ -4,6 +4,7 @@
 .param latency=2
 .param vlow=0.35625
 .param vhigh=0.84375
+.csparam period={period} samples={samples} latency={latency}
 
 .include ../spice/dauflash_analog.spice
 .include ../spice/encoder_cosim.spice
@@ -32,7 +33,7 @@ xencoder enc_clk rst_n t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 d0 d1 
 .tran 10p {(samples+latency+1.75)*period} uic
 
 .control
-save v(d0) v(d1) v(d2) v(d3) v(vdd) v(xadc.xcore.xth.boost_top) v(xadc.xcore.xth.boost_bottom)
+save v(d0) v(d1) v(d2) v(d3) v(vdd) v(xadc.xcore.xth.top) v(xadc.xcore.xth.bot)
 run
 
 * BOOST CAPACITOR AT EACH HOLD EDGE
@@ -40,8 +41,8 @@ let nsamples = $&samples
 let index = 0
 while index < nsamples
   let time_hold = (index + 0.5) * $&period
-  meas tran vcb_top find v(xadc.xcore.xth.boost_top) at=$&time_hold
-  meas tran vcb_bottom find v(xadc.xcore.xth.boost_bottom) at=$&time_hold
+  meas tran vcb_top find v(xadc.xcore.xth.top) at=$&time_hold
+  meas tran vcb_bottom find v(xadc.xcore.xth.bot) at=$&time_hold
   let vcb = vcb_top - vcb_bottom
   echo "hold edge $&index: boost capacitor at $&vcb V"
   let index = index + 1

@@ -9,6 +9,7 @@
 .param vstart=0.25
 .param vstop=0.95
 .param latency=2
+.csparam period={period} warmup={warmup} samples={samples} latency={latency}
 
 * INPUT: 50 OHM SOURCE, RAMP STARTING AT THE FIRST COUNTED HOLD EDGE
 vinput input_src 0 pwl(0 {vstart} {warmup*period+period/2} {vstart} {(warmup+samples-1)*period+period/2} {vstop} {(warmup+samples+latency+2)*period} {vstop})
