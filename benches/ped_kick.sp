@@ -1,8 +1,6 @@
 ped_kick: pedestal and comparator kickback on the hold node at DC inputs
 
-.include ../build/netlist/th.spice
-.include ../build/netlist/cmp_p.spice
-.include ../build/netlist/cmp_n.spice
+.include ../spice/core.spice
 .include ../build/netlist/ladder.spice
 .include sg13g2_stdcell.spice
 .lib cornerMOSlv.lib mos_tt
@@ -31,7 +29,7 @@ Vin vin_src 0 {vin_dc}
 Rin vin_src vin 50
 
 * DEVICE UNDER TEST
-Xth vin vh trk trk_b vdd vss th
+Xcore vin vh trk trk_b cmpn cmpp tap6 tap7 tap8 tap9 q6 q7 q8 q9 vdd vss core
 
 * REFERENCE LADDER
 Vrefp vrefp_src 0 {vrefp}
@@ -56,27 +54,24 @@ Xcmp2 vh tap2 cmpp q2 qb2 vdd vss cmp_p
 Xcmp3 vh tap3 cmpp q3 qb3 vdd vss cmp_p
 Xcmp4 vh tap4 cmpp q4 qb4 vdd vss cmp_p
 Xcmp5 vh tap5 cmpp q5 qb5 vdd vss cmp_p
-Xcmp6 vh tap6 cmpp q6 qb6 vdd vss cmp_p
-Xcmp7 vh tap7 cmpp q7 qb7 vdd vss cmp_p
-Xcmp8 vh tap8 cmpn q8 qb8 vdd vss cmp_n
-Xcmp9 vh tap9 cmpn q9 qb9 vdd vss cmp_n
 Xcmp10 vh tap10 cmpn q10 qb10 vdd vss cmp_n
 Xcmp11 vh tap11 cmpn q11 qb11 vdd vss cmp_n
 Xcmp12 vh tap12 cmpn q12 qb12 vdd vss cmp_n
 Xcmp13 vh tap13 cmpn q13 qb13 vdd vss cmp_n
 Xcmp14 vh tap14 cmpn q14 qb14 vdd vss cmp_n
 Xcmp15 vh tap15 cmpn q15 qb15 vdd vss cmp_n
-Cwire vh vss 100f
+* The core carries 30 fF of its own vh trunk. This is the rest, along the other eleven slices.
+Cwire vh vss 60f
 
 .control
 set num_threads=1
-save v(vh) v(vdd) v(cmpp) v(cmpn) v(xcmp1.oa) v(xcmp1.ob) v(xcmp4.oa) v(xcmp4.ob) v(xcmp8.oa) v(xcmp8.ob) v(xcmp12.oa) v(xcmp12.ob) v(xcmp15.oa) v(xcmp15.ob)
+save v(vh) v(vdd) v(cmpp) v(cmpn) v(xcmp1.oa) v(xcmp1.ob) v(xcmp4.oa) v(xcmp4.ob) v(xcore.xslice8.oa) v(xcore.xslice8.ob) v(xcmp12.oa) v(xcmp12.ob) v(xcmp15.oa) v(xcmp15.ob)
 
 * Each input is read against the slice whose threshold is nearest to it. Results are kept in
 * shell variables, because every tran opens a new plot and vectors of the last one go out of scope.
 set levels = ( 0.3 0.3375 0.45 0.6 0.75 0.8625 0.9 )
 set tags = ( 300 338 450 600 750 863 900 )
-set slices = ( 1 1 4 8 12 15 15 )
+set slices = ( xcmp1 xcmp1 xcmp4 xcore.xslice8 xcmp12 xcmp15 xcmp15 )
 set clocks = ( cmpp cmpp cmpp cmpn cmpn cmpn cmpn )
 set edges = ( fall fall fall rise rise rise rise )
 set worst = 0
@@ -98,7 +93,7 @@ repeat 7
   let held = -1
   meas tran tracked find v(vh) at=6.0n
   meas tran t_clock when v($clocks[$k])=$&half $edges[$k]=1 td=6.0n
-  let spread = abs(v(xcmp$slices[$k].oa) - v(xcmp$slices[$k].ob))
+  let spread = abs(v($slices[$k].oa) - v($slices[$k].ob))
 * A slice with its threshold on the input may not regenerate, so it is read 1.5 ns after its clock.
   let peak = -1
   if t_clock > 0
@@ -110,12 +105,22 @@ repeat 7
       let t_decide = t_limit
     end
   end
+* The figure is the largest excursion from the clock edge until the latch regenerates, because the
+* slice's result is set while its input drains fall, before the replicas have fully cancelled.
+  let excursion = -1
   if t_decide > 0
     meas tran held find v(vh) at=$&t_decide
+    meas tran window_max max v(vh) from=$&t_clock to=$&t_decide
+    meas tran window_min min v(vh) from=$&t_clock to=$&t_decide
+    let excursion = 1000 * abs(window_max - tracked)
+    if abs(window_min - tracked) * 1000 > excursion
+      let excursion = 1000 * abs(window_min - tracked)
+    end
   end
   set tracked_clocked = "$&tracked"
   set held_clocked = "$&held"
   set decide = "$&t_decide"
+  set excursion = "$&excursion"
 
 * RESET: PEDESTAL ALONE
   alterparam clocked = 0
@@ -128,16 +133,20 @@ repeat 7
     meas tran held find v(vh) at=$decide
   end
 
-  if $tracked_clocked > 0 & $held_clocked > 0 & tracked > 0 & held > 0
+  if $tracked_clocked > 0 & $held_clocked > 0 & $excursion >= 0 & tracked > 0 & held > 0
     let total = 1000 * ($held_clocked - $tracked_clocked)
     let pedestal = 1000 * (held - tracked)
     let kick = total - pedestal
     echo pedestal_$tags[$k]_mv = $&pedestal
     echo kick_$tags[$k]_mv = $&kick
     echo total_$tags[$k]_mv = $&total
+    echo window_$tags[$k]_mv = $excursion
     let worst = $worst
     if abs(total) > worst
       let worst = abs(total)
+    end
+    if $excursion > worst
+      let worst = $excursion
     end
     if abs(pedestal) > worst
       let worst = abs(pedestal)
