@@ -6,7 +6,6 @@ ped_kick: pedestal and comparator kickback on the hold node at DC inputs
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
-.param vdd=1.2 vrefp=0.9 vrefn=0.3
 .param vin_dc=0.6 clocked=1
 
 * SUPPLIES

@@ -4,6 +4,7 @@
 .param periods=16
 .param ftone={63/(128*period)}
 .param amplitude={0.3*pwr(10,-0.5/20)}
+.csparam period={period} warmup={warmup} periods={periods}
 
 .include ../spice/dauflash_analog.spice
 .include ../build/encoder/encoder_cells.spice

@@ -39,7 +39,7 @@ run
 * BOOST CAPACITOR AT EACH HOLD EDGE
 let nsamples = $&samples
 let index = 0
-while index < nsamples
+while index lt nsamples
   let time_hold = (index + 0.5) * $&period
   meas tran vcb_top find v(xadc.xcore.xth.top) at=$&time_hold
   meas tran vcb_bottom find v(xadc.xcore.xth.bot) at=$&time_hold
@@ -51,13 +51,13 @@ end
 * CODES
 * Even samples are mid-code 1 and odd ones mid-code 14. scripts/codes.tcl counts the cycles.
 let index = 0
-while index < nsamples
-  let time_read = (index + $&latency + 1.75) * $&period
+while index lt nsamples
+  let time_read = (index + $&latency + 0.75) * $&period
   meas tran bit0 find v(d0) at=$&time_read
   meas tran bit1 find v(d1) at=$&time_read
   meas tran bit2 find v(d2) at=$&time_read
   meas tran bit3 find v(d3) at=$&time_read
-  let code = (bit0 > 0.5) + 2*(bit1 > 0.5) + 4*(bit2 > 0.5) + 8*(bit3 > 0.5)
+  let code = (bit0 gt 0.5) + 2*(bit1 gt 0.5) + 4*(bit2 gt 0.5) + 8*(bit3 gt 0.5)
   let expected = 1 + 13*(index % 2)
   echo "sample $&index code $&code expected $&expected"
   let index = index + 1

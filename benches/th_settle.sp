@@ -1,14 +1,11 @@
 th_settle: track-and-hold settling after a full-scale step in hold
 
-.include ../build/netlist/th.spice
-.include ../build/netlist/cmp_p.spice
-.include ../build/netlist/cmp_n.spice
+.include ../spice/core.spice
 .include ../build/netlist/ladder.spice
 .include sg13g2_stdcell.spice
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
-.param vdd=1.2 vrefp=0.9 vrefn=0.3
 .param vlow=0.3 vhigh=0.9 clocked=1
 .csparam vlow={vlow} vhigh={vhigh}
 
@@ -34,7 +31,7 @@ Vin vin_src 0 PWL(0 {vlow} 6.5n {vlow} 6.625n {vhigh} 10.5n {vhigh} 10.625n {vlo
 Rin vin_src vin 50
 
 * DEVICE UNDER TEST
-Xth vin vh trk trk_b vdd vss th
+Xcore vin vh trk trk_b cmpn cmpp tap6 tap7 tap8 tap9 q6 q7 q8 q9 vdd vss core
 
 * REFERENCE LADDER
 Vrefp vrefp_src 0 {vrefp}
@@ -59,30 +56,27 @@ Xcmp2 vh tap2 cmpp q2 qb2 vdd vss cmp_p
 Xcmp3 vh tap3 cmpp q3 qb3 vdd vss cmp_p
 Xcmp4 vh tap4 cmpp q4 qb4 vdd vss cmp_p
 Xcmp5 vh tap5 cmpp q5 qb5 vdd vss cmp_p
-Xcmp6 vh tap6 cmpp q6 qb6 vdd vss cmp_p
-Xcmp7 vh tap7 cmpp q7 qb7 vdd vss cmp_p
-Xcmp8 vh tap8 cmpn q8 qb8 vdd vss cmp_n
-Xcmp9 vh tap9 cmpn q9 qb9 vdd vss cmp_n
 Xcmp10 vh tap10 cmpn q10 qb10 vdd vss cmp_n
 Xcmp11 vh tap11 cmpn q11 qb11 vdd vss cmp_n
 Xcmp12 vh tap12 cmpn q12 qb12 vdd vss cmp_n
 Xcmp13 vh tap13 cmpn q13 qb13 vdd vss cmp_n
 Xcmp14 vh tap14 cmpn q14 qb14 vdd vss cmp_n
 Xcmp15 vh tap15 cmpn q15 qb15 vdd vss cmp_n
-Cwire vh vss 100f
+* The core carries 30 fF of its own vh trunk. This is the rest, along the other eleven slices.
+Cwire vh vss 60f
 
 .control
 set num_threads=1
-save v(vin) v(vh) v(trk) v(trk_b) v(vdd) v(vss) v(xth.gate) v(xth.top) v(xth.bot) v(xth.pgate) v(xth.mid)
+save v(vin) v(vh) v(trk) v(trk_b) v(vdd) v(vss) v(xcore.xth.gate) v(xcore.xth.top) v(xcore.xth.bot) v(xcore.xth.pgate) v(xcore.xth.mid)
 tran 5p 14.6n
-let vcb = v(xth.top) - v(xth.bot)
+let vcb = v(xcore.xth.top) - v(xcore.xth.bot)
 
 * RISING STEP
 let vg_rise = -1
 let t90_rise = -1
-meas tran vg_rise max v(xth.gate) from=9.0n to=10.0n
+meas tran vg_rise max v(xcore.xth.gate) from=9.0n to=10.0n
 let level = 0.9 * vg_rise
-meas tran t90_rise when v(xth.gate)=$&level fall=1 td=9.9n
+meas tran t90_rise when v(xcore.xth.gate)=$&level fall=1 td=9.9n
 let vh_rise = -1
 if t90_rise > 0
   meas tran vh_rise find v(vh) at=$&t90_rise
@@ -93,9 +87,9 @@ meas tran vcb_rise find vcb at=10.0n
 * FALLING STEP
 let vg_fall = -1
 let t90_fall = -1
-meas tran vg_fall max v(xth.gate) from=13.0n to=14.0n
+meas tran vg_fall max v(xcore.xth.gate) from=13.0n to=14.0n
 let level = 0.9 * vg_fall
-meas tran t90_fall when v(xth.gate)=$&level fall=1 td=13.9n
+meas tran t90_fall when v(xcore.xth.gate)=$&level fall=1 td=13.9n
 let vh_fall = -1
 if t90_fall > 0
   meas tran vh_fall find v(vh) at=$&t90_fall
@@ -105,8 +99,8 @@ meas tran vcb_fall find vcb at=14.0n
 
 * DEVICE STRESS
 * Every terminal pair of every device in th, except the switch's gate to bulk.
-set hi = ( xth.gate xth.gate vin   xth.gate xth.gate xth.top trk_b    trk_b xth.bot xth.gate vin     xth.pgate xth.pgate trk       trk     xth.pgate vdd     xth.gate trk_b   xth.mid )
-set lo = ( vin      vh       vh    xth.top  vdd      vdd     xth.bot  vss   vss     xth.bot  xth.bot xth.gate  xth.top   xth.pgate xth.bot xth.bot   xth.mid xth.mid  xth.mid vss )
+set hi = ( xcore.xth.gate xcore.xth.gate vin   xcore.xth.gate xcore.xth.gate xcore.xth.top trk_b    trk_b xcore.xth.bot xcore.xth.gate vin     xcore.xth.pgate xcore.xth.pgate trk       trk     xcore.xth.pgate vdd     xcore.xth.gate trk_b   xcore.xth.mid )
+set lo = ( vin      vh       vh    xcore.xth.top  vdd      vdd     xcore.xth.bot  vss   vss     xcore.xth.bot  xcore.xth.bot xcore.xth.gate  xcore.xth.top   xcore.xth.pgate xcore.xth.bot xcore.xth.bot   xcore.xth.mid xcore.xth.mid  xcore.xth.mid vss )
 let stress = 0
 let k = 1
 repeat 20

@@ -25,16 +25,16 @@ save v(d0) v(d1) v(d2) v(d3) v(vin)
 run
 
 * CODES
-* Sample k is read a quarter period before the end of its output cycle. scripts/codes.tcl counts them.
+* Sample k is read three quarters into the period after it reaches d. scripts/codes.tcl counts them.
 let nsamples = $&samples
 let index = 0
-while index < nsamples
-  let time_read = ($&warmup + index + $&latency + 1.75) * $&period
+while index lt nsamples
+  let time_read = ($&warmup + index + $&latency + 0.75) * $&period
   meas tran bit0 find v(d0) at=$&time_read
   meas tran bit1 find v(d1) at=$&time_read
   meas tran bit2 find v(d2) at=$&time_read
   meas tran bit3 find v(d3) at=$&time_read
-  let code = (bit0 > 0.5) + 2*(bit1 > 0.5) + 4*(bit2 > 0.5) + 8*(bit3 > 0.5)
+  let code = (bit0 gt 0.5) + 2*(bit1 gt 0.5) + 4*(bit2 gt 0.5) + 8*(bit3 gt 0.5)
   echo "sample $&index code $&code"
   let index = index + 1
 end
