@@ -106,7 +106,7 @@ repeat 7
     end
   end
 * The figure is the largest excursion from the clock edge until the latch regenerates, because the
-* slice's result is set while its input drains fall, before the replicas have fully cancelled.
+* slice's result is set while its input drains are still moving.
   let excursion = -1
   if t_decide > 0
     meas tran held find v(vh) at=$&t_decide

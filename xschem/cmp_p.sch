@@ -4,8 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {PMOS-input StrongARM with NOR SR latch, evaluating while clkb is low} -600 -1200 0 0 0.3 0.3 {}
-T {q is 1 when inp is above inn. oa and ob are reset low, so q and qb hold through reset} -600 -1170 0 0 0.3 0.3 {}
+T {PMOS-input static preamplifier into a PMOS-input StrongARM with NOR SR latch} -600 -1200 0 0 0.3 0.3 {}
+T {The latch evaluates while clkb is low. q is 1 when inp is above inn, and holds through reset} -600 -1170 0 0 0.3 0.3 {}
+T {The preamplifier's loads go to vss, so the latch's pair sees about 1 V of Vsg at every slice} -600 -1140 0 0 0.3 0.3 {}
+T {RB sets the current of the diode MB from vdd and MP0 mirrors it. The bias is passive, so there is no start-up state} -600 -1110 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -600 -900 0 0 {name=p0 lab=inp}
 C {devices/ipin.sym} -600 -870 0 0 {name=p1 lab=inn}
 C {devices/ipin.sym} -600 -840 0 0 {name=p2 lab=clkb}
@@ -13,106 +15,129 @@ C {devices/opin.sym} -600 -810 0 0 {name=p3 lab=q}
 C {devices/opin.sym} -600 -780 0 0 {name=p4 lab=qb}
 C {devices/iopin.sym} -600 -750 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -600 -720 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -900 0 0 {name=MT l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -870 0 1 {name=l_MT_d lab=tail}
-C {devices/lab_pin.sym} -20 -900 0 1 {name=l_MT_g lab=clkb}
-C {devices/lab_pin.sym} 20 -930 0 1 {name=l_MT_s lab=vdd}
-C {devices/lab_pin.sym} 20 -900 0 1 {name=l_MT_b lab=vdd}
-T {Tail switch wide, so the tail drops under 20 mV} 60 -860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -700 0 0 {name=M1 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -670 0 1 {name=l_M1_d lab=da}
-C {devices/lab_pin.sym} -20 -700 0 1 {name=l_M1_g lab=inp}
-C {devices/lab_pin.sym} 20 -730 0 1 {name=l_M1_s lab=tail}
-C {devices/lab_pin.sym} 20 -700 0 1 {name=l_M1_b lab=vdd}
-T {Input pair: WL 1.2 um2 for 2.8 mV pair sigma, L 0.3 um keeps 40 mV over Vt at ss_cold} 60 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=M2 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -470 0 1 {name=l_M2_d lab=db}
-C {devices/lab_pin.sym} -20 -500 0 1 {name=l_M2_g lab=inn}
-C {devices/lab_pin.sym} 20 -530 0 1 {name=l_M2_s lab=tail}
-C {devices/lab_pin.sym} 20 -500 0 1 {name=l_M2_b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MK1 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -270 0 1 {name=l_MK1_d lab=clkb}
-C {devices/lab_pin.sym} -20 -300 0 1 {name=l_MK1_g lab=inp}
-C {devices/lab_pin.sym} 20 -330 0 1 {name=l_MK1_s lab=clkb}
-C {devices/lab_pin.sym} 20 -300 0 1 {name=l_MK1_b lab=vdd}
-T {Kick replica: channel empties as clkb falls} 60 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MK2 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -70 0 1 {name=l_MK2_d lab=clkb}
-C {devices/lab_pin.sym} -20 -100 0 1 {name=l_MK2_g lab=inn}
-C {devices/lab_pin.sym} 20 -130 0 1 {name=l_MK2_s lab=clkb}
-C {devices/lab_pin.sym} 20 -100 0 1 {name=l_MK2_b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 130 0 1 {name=l_M3_d lab=oa}
-C {devices/lab_pin.sym} -20 100 0 1 {name=l_M3_g lab=ob}
-C {devices/lab_pin.sym} 20 70 0 1 {name=l_M3_s lab=da}
-C {devices/lab_pin.sym} 20 100 0 1 {name=l_M3_b lab=vdd}
-T {Cross-coupled PMOS of the latch} 60 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -900 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 -870 0 1 {name=l_M4_d lab=ob}
-C {devices/lab_pin.sym} 380 -900 0 1 {name=l_M4_g lab=oa}
-C {devices/lab_pin.sym} 420 -930 0 1 {name=l_M4_s lab=db}
-C {devices/lab_pin.sym} 420 -900 0 1 {name=l_M4_b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -700 0 0 {name=M5 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 -730 0 1 {name=l_M5_d lab=oa}
-C {devices/lab_pin.sym} 380 -700 0 1 {name=l_M5_g lab=ob}
-C {devices/lab_pin.sym} 420 -670 0 1 {name=l_M5_s lab=vss}
-C {devices/lab_pin.sym} 420 -700 0 1 {name=l_M5_b lab=vss}
-T {Cross-coupled NMOS of the latch} 460 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -500 0 0 {name=M6 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 -530 0 1 {name=l_M6_d lab=ob}
-C {devices/lab_pin.sym} 380 -500 0 1 {name=l_M6_g lab=oa}
-C {devices/lab_pin.sym} 420 -470 0 1 {name=l_M6_s lab=vss}
-C {devices/lab_pin.sym} 420 -500 0 1 {name=l_M6_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=MR1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 -330 0 1 {name=l_MR1_d lab=oa}
-C {devices/lab_pin.sym} 380 -300 0 1 {name=l_MR1_g lab=clkb}
-C {devices/lab_pin.sym} 420 -270 0 1 {name=l_MR1_s lab=vss}
-C {devices/lab_pin.sym} 420 -300 0 1 {name=l_MR1_b lab=vss}
-T {Reset to vss while clkb is high} 460 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=MR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 -130 0 1 {name=l_MR2_d lab=ob}
-C {devices/lab_pin.sym} 380 -100 0 1 {name=l_MR2_g lab=clkb}
-C {devices/lab_pin.sym} 420 -70 0 1 {name=l_MR2_s lab=vss}
-C {devices/lab_pin.sym} 420 -100 0 1 {name=l_MR2_b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=MQP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 130 0 1 {name=l_MQP1_d lab=qx}
-C {devices/lab_pin.sym} 380 100 0 1 {name=l_MQP1_g lab=oa}
-C {devices/lab_pin.sym} 420 70 0 1 {name=l_MQP1_s lab=vdd}
-C {devices/lab_pin.sym} 420 100 0 1 {name=l_MQP1_b lab=vdd}
-T {NOR SR latch, q = NOR(oa, qb)} 460 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -900 0 0 {name=MQP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 -870 0 1 {name=l_MQP2_d lab=q}
-C {devices/lab_pin.sym} 780 -900 0 1 {name=l_MQP2_g lab=qb}
-C {devices/lab_pin.sym} 820 -930 0 1 {name=l_MQP2_s lab=qx}
-C {devices/lab_pin.sym} 820 -900 0 1 {name=l_MQP2_b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -700 0 0 {name=MQN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 -730 0 1 {name=l_MQN1_d lab=q}
-C {devices/lab_pin.sym} 780 -700 0 1 {name=l_MQN1_g lab=oa}
-C {devices/lab_pin.sym} 820 -670 0 1 {name=l_MQN1_s lab=vss}
-C {devices/lab_pin.sym} 820 -700 0 1 {name=l_MQN1_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -500 0 0 {name=MQN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 -530 0 1 {name=l_MQN2_d lab=q}
-C {devices/lab_pin.sym} 780 -500 0 1 {name=l_MQN2_g lab=qb}
-C {devices/lab_pin.sym} 820 -470 0 1 {name=l_MQN2_s lab=vss}
-C {devices/lab_pin.sym} 820 -500 0 1 {name=l_MQN2_b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=MBP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 -270 0 1 {name=l_MBP1_d lab=qbx}
-C {devices/lab_pin.sym} 780 -300 0 1 {name=l_MBP1_g lab=ob}
-C {devices/lab_pin.sym} 820 -330 0 1 {name=l_MBP1_s lab=vdd}
-C {devices/lab_pin.sym} 820 -300 0 1 {name=l_MBP1_b lab=vdd}
-T {qb = NOR(ob, q)} 860 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=MBP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 -70 0 1 {name=l_MBP2_d lab=qb}
-C {devices/lab_pin.sym} 780 -100 0 1 {name=l_MBP2_g lab=q}
-C {devices/lab_pin.sym} 820 -130 0 1 {name=l_MBP2_s lab=qbx}
-C {devices/lab_pin.sym} 820 -100 0 1 {name=l_MBP2_b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=MBN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 70 0 1 {name=l_MBN1_d lab=qb}
-C {devices/lab_pin.sym} 780 100 0 1 {name=l_MBN1_g lab=ob}
-C {devices/lab_pin.sym} 820 130 0 1 {name=l_MBN1_s lab=vss}
-C {devices/lab_pin.sym} 820 100 0 1 {name=l_MBN1_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -900 0 0 {name=MBN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -930 0 1 {name=l_MBN2_d lab=qb}
-C {devices/lab_pin.sym} 1180 -900 0 1 {name=l_MBN2_g lab=q}
-C {devices/lab_pin.sym} 1220 -870 0 1 {name=l_MBN2_s lab=vss}
-C {devices/lab_pin.sym} 1220 -900 0 1 {name=l_MBN2_b lab=vss}
+C {sg13g2_pr/rppd.sym} 0 -900 0 0 {name=RB w=0.5e-6 l=200e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 -930 0 1 {name=l_RB_p lab=pbias}
+C {devices/lab_pin.sym} 0 -870 0 1 {name=l_RB_m lab=vss}
+T {Bias resistor: rppd for its small temperature coefficient. About 7 uA at tt} 60 -860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -700 0 0 {name=MB l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -730 0 1 {name=l_MB_s lab=vdd}
+C {devices/lab_pin.sym} -20 -700 0 1 {name=l_MB_g lab=pbias}
+C {devices/lab_pin.sym} 20 -670 0 1 {name=l_MB_d lab=pbias}
+C {devices/lab_pin.sym} 20 -700 0 1 {name=l_MB_b lab=vdd}
+T {Bias diode} 60 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MP0 l=0.3u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -530 0 1 {name=l_MP0_s lab=vdd}
+C {devices/lab_pin.sym} -20 -500 0 1 {name=l_MP0_g lab=pbias}
+C {devices/lab_pin.sym} 20 -470 0 1 {name=l_MP0_d lab=ptail}
+C {devices/lab_pin.sym} 20 -500 0 1 {name=l_MP0_b lab=vdd}
+T {Tail: four times the diode, about 24 uA at tt. Wide, so it stays saturated with little drop at ss_cold and 0.5625 V} 60 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MP1 l=0.3u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -330 0 1 {name=l_MP1_s lab=ptail}
+C {devices/lab_pin.sym} -20 -300 0 1 {name=l_MP1_g lab=inp}
+C {devices/lab_pin.sym} 20 -270 0 1 {name=l_MP1_d lab=pn}
+C {devices/lab_pin.sym} 20 -300 0 1 {name=l_MP1_b lab=vdd}
+T {Preamplifier pair in weak inversion: WL 1.8 um2 for 2.3 mV pair sigma. Body on vdd, because a well on the tail adds a slow pole there} 60 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MP2 l=0.3u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -130 0 1 {name=l_MP2_s lab=ptail}
+C {devices/lab_pin.sym} -20 -100 0 1 {name=l_MP2_g lab=inn}
+C {devices/lab_pin.sym} 20 -70 0 1 {name=l_MP2_d lab=pp}
+C {devices/lab_pin.sym} 20 -100 0 1 {name=l_MP2_b lab=vdd}
+C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=RL1 w=1e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 70 0 1 {name=l_RL1_p lab=pn}
+C {devices/lab_pin.sym} 0 130 0 1 {name=l_RL1_m lab=vss}
+T {Loads about 10 kohm: outputs near 0.12 V, gain about 1.3. 1 um wide, as narrow rppd loads mismatch by several mV} 60 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 -900 0 0 {name=RL2 w=1e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 400 -930 0 1 {name=l_RL2_p lab=pp}
+C {devices/lab_pin.sym} 400 -870 0 1 {name=l_RL2_m lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -700 0 0 {name=MT l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 -730 0 1 {name=l_MT_s lab=vdd}
+C {devices/lab_pin.sym} 380 -700 0 1 {name=l_MT_g lab=clkb}
+C {devices/lab_pin.sym} 420 -670 0 1 {name=l_MT_d lab=tail}
+C {devices/lab_pin.sym} 420 -700 0 1 {name=l_MT_b lab=vdd}
+T {Latch tail switch} 460 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=M1 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 -530 0 1 {name=l_M1_s lab=tail}
+C {devices/lab_pin.sym} 380 -500 0 1 {name=l_M1_g lab=pp}
+C {devices/lab_pin.sym} 420 -470 0 1 {name=l_M1_d lab=da}
+C {devices/lab_pin.sym} 420 -500 0 1 {name=l_M1_b lab=vdd}
+T {Latch pair: 2u x 0.2u trades its offset against the load on the preamplifier's output} 460 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=M2 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 -330 0 1 {name=l_M2_s lab=tail}
+C {devices/lab_pin.sym} 380 -300 0 1 {name=l_M2_g lab=pn}
+C {devices/lab_pin.sym} 420 -270 0 1 {name=l_M2_d lab=db}
+C {devices/lab_pin.sym} 420 -300 0 1 {name=l_M2_b lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=M3 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 -130 0 1 {name=l_M3_s lab=da}
+C {devices/lab_pin.sym} 380 -100 0 1 {name=l_M3_g lab=ob}
+C {devices/lab_pin.sym} 420 -70 0 1 {name=l_M3_d lab=oa}
+C {devices/lab_pin.sym} 420 -100 0 1 {name=l_M3_b lab=vdd}
+T {Cross-coupled PMOS of the latch: WL 0.4 um2, because its mismatch reaches the input with little gain in front} 460 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=M4 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 70 0 1 {name=l_M4_s lab=db}
+C {devices/lab_pin.sym} 380 100 0 1 {name=l_M4_g lab=oa}
+C {devices/lab_pin.sym} 420 130 0 1 {name=l_M4_d lab=ob}
+C {devices/lab_pin.sym} 420 100 0 1 {name=l_M4_b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -900 0 0 {name=M5 l=0.3u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 -930 0 1 {name=l_M5_d lab=oa}
+C {devices/lab_pin.sym} 780 -900 0 1 {name=l_M5_g lab=ob}
+C {devices/lab_pin.sym} 820 -870 0 1 {name=l_M5_s lab=vss}
+C {devices/lab_pin.sym} 820 -900 0 1 {name=l_M5_b lab=vss}
+T {Cross-coupled NMOS of the latch: WL 0.36 um2 for the same reason. Larger ones slowed ss_cold to 1.34 ns} 860 -860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -700 0 0 {name=M6 l=0.3u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 -730 0 1 {name=l_M6_d lab=ob}
+C {devices/lab_pin.sym} 780 -700 0 1 {name=l_M6_g lab=oa}
+C {devices/lab_pin.sym} 820 -670 0 1 {name=l_M6_s lab=vss}
+C {devices/lab_pin.sym} 820 -700 0 1 {name=l_M6_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -500 0 0 {name=MR1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 -530 0 1 {name=l_MR1_d lab=oa}
+C {devices/lab_pin.sym} 780 -500 0 1 {name=l_MR1_g lab=clkb}
+C {devices/lab_pin.sym} 820 -470 0 1 {name=l_MR1_s lab=vss}
+C {devices/lab_pin.sym} 820 -500 0 1 {name=l_MR1_b lab=vss}
+T {Reset to vss while clkb is high} 860 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -300 0 0 {name=MR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 -330 0 1 {name=l_MR2_d lab=ob}
+C {devices/lab_pin.sym} 780 -300 0 1 {name=l_MR2_g lab=clkb}
+C {devices/lab_pin.sym} 820 -270 0 1 {name=l_MR2_s lab=vss}
+C {devices/lab_pin.sym} 820 -300 0 1 {name=l_MR2_b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=MQP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 -130 0 1 {name=l_MQP1_s lab=vdd}
+C {devices/lab_pin.sym} 780 -100 0 1 {name=l_MQP1_g lab=oa}
+C {devices/lab_pin.sym} 820 -70 0 1 {name=l_MQP1_d lab=qx}
+C {devices/lab_pin.sym} 820 -100 0 1 {name=l_MQP1_b lab=vdd}
+T {NOR SR latch, q = NOR(oa, qb)} 860 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 100 0 0 {name=MQP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 70 0 1 {name=l_MQP2_s lab=qx}
+C {devices/lab_pin.sym} 780 100 0 1 {name=l_MQP2_g lab=qb}
+C {devices/lab_pin.sym} 820 130 0 1 {name=l_MQP2_d lab=q}
+C {devices/lab_pin.sym} 820 100 0 1 {name=l_MQP2_b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -900 0 0 {name=MQN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -930 0 1 {name=l_MQN1_d lab=q}
+C {devices/lab_pin.sym} 1180 -900 0 1 {name=l_MQN1_g lab=oa}
+C {devices/lab_pin.sym} 1220 -870 0 1 {name=l_MQN1_s lab=vss}
+C {devices/lab_pin.sym} 1220 -900 0 1 {name=l_MQN1_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -700 0 0 {name=MQN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -730 0 1 {name=l_MQN2_d lab=q}
+C {devices/lab_pin.sym} 1180 -700 0 1 {name=l_MQN2_g lab=qb}
+C {devices/lab_pin.sym} 1220 -670 0 1 {name=l_MQN2_s lab=vss}
+C {devices/lab_pin.sym} 1220 -700 0 1 {name=l_MQN2_b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -500 0 0 {name=MBP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -530 0 1 {name=l_MBP1_s lab=vdd}
+C {devices/lab_pin.sym} 1180 -500 0 1 {name=l_MBP1_g lab=ob}
+C {devices/lab_pin.sym} 1220 -470 0 1 {name=l_MBP1_d lab=qbx}
+C {devices/lab_pin.sym} 1220 -500 0 1 {name=l_MBP1_b lab=vdd}
+T {qb = NOR(ob, q)} 1260 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MBP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -330 0 1 {name=l_MBP2_s lab=qbx}
+C {devices/lab_pin.sym} 1180 -300 0 1 {name=l_MBP2_g lab=q}
+C {devices/lab_pin.sym} 1220 -270 0 1 {name=l_MBP2_d lab=qb}
+C {devices/lab_pin.sym} 1220 -300 0 1 {name=l_MBP2_b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=MBN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -130 0 1 {name=l_MBN1_d lab=qb}
+C {devices/lab_pin.sym} 1180 -100 0 1 {name=l_MBN1_g lab=ob}
+C {devices/lab_pin.sym} 1220 -70 0 1 {name=l_MBN1_s lab=vss}
+C {devices/lab_pin.sym} 1220 -100 0 1 {name=l_MBN1_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=MBN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 70 0 1 {name=l_MBN2_d lab=qb}
+C {devices/lab_pin.sym} 1180 100 0 1 {name=l_MBN2_g lab=q}
+C {devices/lab_pin.sym} 1220 130 0 1 {name=l_MBN2_s lab=vss}
+C {devices/lab_pin.sym} 1220 100 0 1 {name=l_MBN2_b lab=vss}

@@ -6,7 +6,7 @@
 the clock, and took 1.98 ns at 0.525 V with -1 mV. The input pair has only about 40 mV over its
 threshold there. The pair's drain nodes start at vss and rise at about 1 V/ns, and the NMOS
 cross-coupled pair of the latch starts to regenerate only when they pass about 0.5 V. At tt the
-same slice decides in 0.61 ns.
+same slice decided in 0.61 ns.
 
 ## What we tried
 
@@ -17,6 +17,8 @@ same slice decides in 0.61 ns.
 
 ## Fix
 
-Not closed in the leaf cell. Slices 6 and 7 need a complementary input (an NMOS pair beside the
-PMOS pair) or a low-voltage topology such as a double-tail latch. The choice changes the slice
-split and is left to the architecture.
+A static PMOS preamplifier now sits in front of the latch (see Static preamplifier in front of
+each comparator slice). It works in weak inversion, so the 60 mV left across its tail at
+0.5625 V is enough, and its loads to vss put the latch's inputs near 0.12 V, where the latch pair
+has about 1 V of Vsg. In `cmp_decide` at ss_cold (schematic) the slices at 0.525 V and 0.5625 V
+now decide in 1.03 ns and 1.05 ns.
