@@ -23,8 +23,9 @@ rclock clock_src clk 50
 vreset reset_src 0 pwl(0 0 10n 0 10.125n {vdd})
 rreset reset_src rst_n 50
 
-* INPUT: MID-CODE 1 AND MID-CODE 14 IN TURN, CHANGING JUST AFTER EACH HOLD EDGE
-vinput input_src 0 pulse({vlow} {vhigh} {period/2+250p} 100p 100p {period-100p} {2*period})
+* INPUT: MID-CODE 1 AND MID-CODE 14 IN TURN
+* The input moves 0.9 ns after the bench clock falls, well behind the hold edge at the slow corner.
+vinput input_src 0 pulse({vlow} {vhigh} {period/2+900p} 100p 100p {period-100p} {2*period})
 rinput input_src vin 50
 
 xadc vin vrefp vrefn clk enc_clk t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdd 0 dauflash_analog

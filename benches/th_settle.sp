@@ -2,30 +2,26 @@ th_settle: track-and-hold settling after a full-scale step in hold
 
 .include ../spice/core.spice
 .include ../build/netlist/ladder.spice
+.include ../build/netlist/clkgen.spice
 .include sg13g2_stdcell.spice
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
-.param vlow=0.3 vhigh=0.9 clocked=1
+.param vlow=0.3 vhigh=0.9
 .csparam vlow={vlow} vhigh={vhigh}
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* CLOCK PHASES
-* 125 ps ramps are 100 ps from 10 to 90 %.
-Vtrk trk_src 0 PULSE(0 {vdd} 0 125p 125p 1.875n 4n)
-Vtrkb trk_b_src 0 PULSE({vdd} 0 0 125p 125p 1.875n 4n)
-Rtrk trk_src trk_in 50
-Rtrkb trk_b_src trk_b_in 50
-Xtrk1 trk_n trk_in vdd vss sg13g2_inv_2
-Xtrk2 trk trk_n vdd vss sg13g2_inv_8
-Xtrkb1 trk_b_n trk_b_in vdd vss sg13g2_inv_2
-Xtrkb2 trk_b trk_b_n vdd vss sg13g2_inv_8
+* CLOCKS FROM THE CLOCK GENERATOR
+* The bench clock rises at 0 and falls at 2 ns, 100 ps from 10 to 90 % through 50 ohm.
+Vclock clock_src 0 PULSE(0 {vdd} 0 125p 125p 1.875n 4n)
+Rclock clock_src clk 50
+Xclkgen clk trk trk_b cmpn cmpp enc_clk vdd vss clkgen
 
 * INPUT
-* Steps land in the hold phases at 6.5 ns and 10.5 ns, so the tracks ending at 10 ns and 14 ns
+* Steps land in the hold phases at 6.5 ns and 10.5 ns, so the tracks ending near 10.2 ns and 14.2 ns
 * see the rising and the falling full-scale step.
 Vin vin_src 0 PWL(0 {vlow} 6.5n {vlow} 6.625n {vhigh} 10.5n {vhigh} 10.625n {vlow})
 Rin vin_src vin 50
@@ -39,16 +35,6 @@ Vrefn vrefn_src 0 {vrefn}
 Rrefp vrefp_src vrefp 50
 Rrefn vrefn_src vrefn 50
 Xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vss ladder
-
-* COMPARATOR CLOCKS
-Vcmpp cmpp_src 0 PULSE({vdd} {vdd * (1 - clocked)} 2.1n 125p 125p 1.875n 4n)
-Vcmpn cmpn_src 0 PULSE(0 {vdd * clocked} 2.1n 125p 125p 1.875n 4n)
-Rcmpp cmpp_src cmpp_in 50
-Rcmpn cmpn_src cmpn_in 50
-Xcmpp1 cmpp_n cmpp_in vdd vss sg13g2_inv_2
-Xcmpp2 cmpp cmpp_n vdd vss sg13g2_inv_8
-Xcmpn1 cmpn_n cmpn_in vdd vss sg13g2_inv_2
-Xcmpn2 cmpn cmpn_n vdd vss sg13g2_inv_8
 
 * HOLD NODE LOAD
 Xcmp1 vh tap1 cmpp q1 qb1 vdd vss cmp_p
