@@ -27,7 +27,7 @@ Xct tap vss cap_cmim w=18e-6 l=18e-6 m=1
 * The first hold takes vpre, so the latch holds the opposite decision when the second hold takes vin.
 Vin vin_src 0 pwl(0 {vpre} 4.2n {vpre} 4.3n {vin})
 Rin vin_src vin 50
-Vclock clock_src 0 pulse(0 {vdd} 0 125p 125p 1.875n 4n)
+Vclock clock_src 0 pulse({vdd} 0 2n 125p 125p 1.875n 4n)
 Rclock clock_src clk 50
 Vrefp vrefp_src 0 {vrefp}
 Rrefp vrefp_src vrefp 10
@@ -108,6 +108,7 @@ let mid = vector(5)
 let decided = vector(5)
 let worst = -1
 let right_count = 0
+let edge_count = 0
 
 * TRIP POINTS
 * All five cases bisect together, one transient per step. The first step runs at the tap level.
@@ -141,7 +142,6 @@ while step lt steps
 end
 
 * A trip point at the edge of the search range is no measurement.
-let edge_count = 0
 foreach s 1 2 3 4 5
   let index = $s - 1
   if abs(mid[index] - taps[index]) gt span - 1e-4

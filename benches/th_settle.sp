@@ -15,8 +15,9 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * CLOCKS FROM THE CLOCK GENERATOR
-* The bench clock rises at 0 and falls at 2 ns, 100 ps from 10 to 90 % through 50 ohm.
-Vclock clock_src 0 PULSE(0 {vdd} 0 125p 125p 1.875n 4n)
+* The bench clock is high until 2 ns and rises again at 4 ns, 100 ps from 10 to 90 % through 50 ohm.
+* It starts high, so the operating point is found in track with the comparators in reset.
+Vclock clock_src 0 PULSE({vdd} 0 2n 125p 125p 1.875n 4n)
 Rclock clock_src clk 50
 Xclkgen clk trk trk_b cmpn cmpp enc_clk vdd vss clkgen
 

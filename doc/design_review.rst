@@ -19,8 +19,10 @@ CI through ``signoff run signoff/dauflash.toml`` at all five corners unless the 
      - At 0.9 V every NMOS slice forms its input channel at the decision while every PMOS slice
        is off, so eight slices pull 16 to 35 mV out of a 1.5 pF hold node.
      - high
-     - Each slice cancels its own kick with clocked replica devices on both inputs.
-       Budget 0.5 fC net per slice.
+     - The plan's replica devices were built first and cancelled the net kick after the decision,
+       but left vh swinging by up to 70 mV while the slices integrated (``ped_kick`` at tt, first
+       cut). Every slice now has a static preamplifier, the plan's fallback, and the replicas are
+       gone. Budget 0.5 fC per slice over the integration window.
      - ``ped_kick`` at 0.3, 0.3375, 0.8625 and 0.9 V, kick and pedestal printed apart.
    * - R2
      - A half-size dummy on trk_b forms no channel near 0.9 V, so the pedestal is not cancelled at
@@ -32,11 +34,12 @@ CI through ``signoff run signoff/dauflash.toml`` at all five corners unless the 
    * - R3
      - PMOS slice 7 (0.5625 V) may be left in weak inversion at ss_cold and miss 1.5 ns.
      - high
-     - Threshold against length was simulated first and the PMOS pair takes the length with the
-       lowest threshold. Slice 7 gets a complementary NMOS pair only if less than 20 mV of
-       overdrive is left.
-     - The threshold sweep in *Threshold against length*, and ``cmp_decide`` at ss_cold on slices 6,
-       7 and 8.
+     - Threshold against length was simulated first (``doc/threshold_vs_length.md``). Slice 7 keeps
+       41 mV of overdrive at L = 0.3 um, so by the plan's rule it needed no complementary pair, but
+       the bare StrongARM still missed 1.5 ns at ss_cold at 0.525 and 0.5625 V. The static
+       preamplifier fixed it without a complementary pair, because its outputs sit near vss and
+       give the PMOS latch pair about 1 V of Vsg at every threshold.
+     - The threshold sweep, and ``cmp_decide`` at ss_cold on slices 6, 7 and 8.
    * - R4
      - The charge-worst corner (ff, 1.32 V, 85 C) was missing.
      - medium

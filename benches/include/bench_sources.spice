@@ -9,7 +9,8 @@ vrefn_src vrefn_src 0 {vrefn}
 rrefn vrefn_src vrefn 10
 
 * CLOCK, 100 PS 10-90 % THROUGH 50 OHM
-vclock clock_src 0 pulse(0 {vdd} 0 125p 125p {period/2-125p} {period})
+* The clock starts high, so the operating point is found in track with the comparators in reset.
+vclock clock_src 0 pulse({vdd} 0 {period/2} 125p 125p {period/2-125p} {period})
 rclock clock_src clk 50
 
 * ENCODER RESET, RELEASED AFTER TWO PERIODS

@@ -1,16 +1,24 @@
-# NMOS decision depends on the SR latch's state at ff_hot
+# Decision that depends on the previous one
 
 ## Cause
 
-In `cmp_decide` at ff_hot (schematic) the NMOS slices at 0.6 V and 0.8625 V do not decide 1 mV
-below their trip point when q starts high, while they decide 1 mV above it in 0.40 ns. The trip
-point is bisected with q starting low, so the decision moves by more than 1 mV with the state of
-the NAND SR latch. The first cut, with a 1u x 0.13u latch pair and the original cross-coupled
-sizes, decided both ways at ff_hot. We grew both for offset and the failure appeared. We have not
-yet confirmed the mechanism. The NAND inputs on oa and ob load them differently in the two
-states, and the larger latch discharges both nodes further before regeneration.
+In `cmp_decide` at ff_hot (schematic) the NMOS slices at 0.6 V and 0.8625 V did not decide 1 mV
+below their trip point when q started high, while they decided 1 mV above it in 0.40 ns. The same
+run on the core's slices, where each case holds the input 10 mV on the other side of the trip
+point one sample earlier, failed at 0.3375 V on slice 6 as well. So the decision carried more than
+1 mV of memory of the previous one. The cut with the smaller latch pair decided both ways, and the
+failure appeared when the pair and the cross-coupled devices grew for offset.
+
+Two paths carried the memory.
+
+- Only oa and ob were reset. The drains of the latch pair (da, db) were left to settle through the
+  cross-coupled devices, which turn off one threshold from the rail, so whichever drain the last
+  decision had pulled further kept a different start voltage. Larger devices hold more of it.
+- oa and ob drove the SR latch gates directly, and that load depends on the state of q.
 
 ## Fix
 
-Not closed. The next step is to buffer oa and ob with identical inverters before the SR latch,
-so that their load does not depend on q, and to rerun `cmp_decide` at ff_hot.
+- Reset devices on da and db as well (PMOS to vdd on clk in cmp_n, NMOS to vss on clkb in cmp_p).
+- oa and ob each drive one matched minimum inverter, and the SR latch takes the inverted outputs
+  (NOR in cmp_n, NAND in cmp_p), so the load on oa and ob is the same at the start of every
+  decision whatever q holds.
