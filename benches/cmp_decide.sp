@@ -10,6 +10,11 @@ cmp_decide: comparator decision time at 1 mV from each slice's own trip point, o
 .lib cornerRES.lib res_typ
 .param lsb={(vrefp - vrefn) / 16}
 
+* Five cores with their latches make the operating point after alterparam and reset fail at tt
+* and ss_cold, through every stepping method. A 1 Tohm shunt on each node lets it converge and draws
+* under 1.5 pA at any node.
+.option rshunt=1e12
+
 * CORE HARNESS
 * One core with its clock generator, its own ladder for the eleven other slices, and the four
 * core taps each driven through four rppd segments (about 400 ohm) with 0.5 pF of cap_cmim, as a
