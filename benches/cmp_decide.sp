@@ -116,7 +116,9 @@ let right_count = 0
 let edge_count = 0
 
 * TRIP POINTS
-* All five cases bisect together, one transient per step. The first step runs at the tap level.
+* All five cases bisect together, one transient per step, read on the second decision. The first
+* sample starts from the operating point, where the boost capacitor has not been charged in hold.
+* The first step runs at the tap level.
 let step = 0
 while step lt steps
   if step gt 0
@@ -128,7 +130,7 @@ while step lt steps
     end
     reset
   end
-  tran 5p 5.5n
+  tran 5p 9.5n
   let half = vdd[0] / 2
   foreach s 1 2 3 4 5
     let index = $s - 1
