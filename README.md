@@ -4,8 +4,8 @@ dauflash is a 4-bit, 250 MS/s flash ADC hard IP for IHP SG13G2, built from sg13_
 runs from 1.2 V ±10 % over -40 to 85 °C and converts a single-ended 0.3 to 0.9 V input, so one
 LSB is 37.5 mV. Its front end is a bootstrapped NMOS track-and-hold on a cap_cmim hold
 capacitor. The boost capacitor holds the switch gate one supply above the input, so the
-on-resistance stays flat across the range. Fifteen StrongARM comparators with SR latches compare
-the held voltage with the taps of a 16-segment rppd ladder fed from the bench reference. A
+on-resistance stays flat across the range. Fifteen comparator slices, each a static preamplifier
+into a StrongARM latch with an SR latch, compare the held voltage with the taps of a 16-segment rppd ladder fed from the bench reference. A
 clock generator puts the comparator clocks behind the hold edge and gives the encoder its clock,
 and a thermometer-to-binary encoder with three-input bubble correction gives the 4-bit code two
 encoder clocks later.
@@ -24,17 +24,58 @@ encoder clocks later.
 
 ## Results
 
-All figures below are from the schematic with estimated wire loads, from `signoff sim` runs of
-the named bench at the named corner. The core is not drawn yet, so no figure is extracted, and
-the model is not built yet. Rows that are not met are listed in `signoff/pending`.
+Every figure below is from the schematic with estimated wire loads. They come from the whole
+`signoff run signoff/dauflash.toml` of this revision (benches named in the table), except the
+decision time, which comes from `signoff sim signoff/dauflash.toml cmp_decide --corner C` at each
+corner. The core is not drawn yet, so no figure is extracted, and the model is not built yet.
+Every row that is not met is listed in `signoff/pending`.
 
-| Row | Limit | Figure | Corner | Source | Run |
-|---|---|---|---|---|---|
-| ramp_codes_tt | 16 codes | 16 codes, monotonic | tt | schematic | `ramp` |
-| th_settle | ≤ 18.75 mV | 6.46 mV | tt | schematic | `th_settle` |
-| power | ≤ 2.4 mW | 1.34 mW | tt | schematic | `power` |
-| pedestal_kickback | ≤ 9 mV | 70.2 mV (missed) | tt | schematic | `ped_kick` |
-| startup | ≤ 8 cycles | no figure: mid-code 14 reads 15 | tt | schematic | `startup` |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench |
+|---|---|---|---|---|---|---|---|
+| ramp_codes_tt, ramp_codes | 16 codes | 16 | 16 | 16 | 16 | 16 | `ramp` |
+| startup | ≤ 8 cycles | 2 | 2 | 2 | 2 | 2 | `startup` |
+| th_settle | ≤ 18.75 mV | 6.25 | 10.17 | 10.75 | 6.23 | 6.23 | `th_settle` |
+| pedestal_kickback | ≤ 9 mV | 3.85 | 3.11 | 3.76 | 8.15 | 7.51 | `ped_kick` |
+| comparator_decision | ≤ 1.5 ns | 0.67 | 1.12 | no figure (missed) | 0.43 | 0.51 | `cmp_decide` |
+| offset_sigma_pmos | ≤ 7.5 mV | 10.18 (missed) | | | | | `offset_p`, 30 samples |
+| offset_sigma_nmos | ≤ 7.5 mV | 7.75 (missed) | | | | | `offset_n`, 30 samples |
+| power | ≤ 2.4 mW | 1.90 | | | | | `power` |
+| ramp_codes_400 (stretch) | 16 codes | 16 | | | | | `ramp400` |
+| model_sndr, model_agreement | ≥ 22.5 dB, ≤ 1.5 dB | not built | | | | | |
+
+Extra figures of the same runs:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench |
+|---|---|---|---|---|---|---|
+| Pedestal alone, worst over inputs (mV) | 1.30 | 1.55 | 2.67 | 4.57 | 4.36 | `ped_kick` |
+| Kick, worst over inputs (mV) | 1.93 | 0.94 | 1.14 | 3.36 | 2.37 | `ped_kick` |
+| Voltage across Cb at the hold edge (V) | 1.116 | 0.996 | 0.973 | 1.219 | 1.218 | `th_settle` |
+| Largest abs(Vgs), abs(Vgd), abs(Vds) in th (V) | 1.50 | 1.46 | 1.48 | 1.54 | 1.48 | `th_settle` |
+| Codes decreasing along the ramp | 0 | 0 | 0 | 0 | 0 | `ramp` |
+| Slowest right decision at 1 mV (ns) | 0.67 | 1.12 | 1.17 | 0.43 | 0.51 | `cmp_decide` |
+
+At ss_cold, slice 9 at 0.8625 V decides wrongly at 1 mV below its trip point when the sample
+before it lay 10 mV above, so that corner gives the row no figure. Every other case at ss_cold
+decides right within 1.17 ns.
+
+## Run time
+
+A 4 ns period of `dauflash_analog` with the encoder in d_cosim took 7.4 s at tt and 7.7 s at
+ss_cold in the `ramp` runs of the whole sign-off (wall time of each single-thread run while eight
+ran together on eight cores, so an upper bound on its CPU time). The `cmp_decide` runs were made
+five at a time beside other work. CI prints its own wall time for the whole run.
+
+| Bench | Runs | Longest run (s) | Sum of runs (s) |
+|---|---|---|---|
+| `ramp` | 5 corners | 569 | 2692 |
+| `ramp400` | tt | 313 | 313 |
+| `startup` | 5 corners | 195 | 921 |
+| `power` | tt | 435 | 435 |
+| `th_settle` | 5 corners | 33 | 145 |
+| `ped_kick` | 5 corners | 186 | 883 |
+| `cmp_decide` | 5 corners | 1437 | 6827 |
+| `offset_p` | 30 samples at tt | 9 | 199 |
+| `offset_n` | 30 samples at tt | 7 | 181 |
 
 ## Commands
 
@@ -71,4 +112,6 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the open
 ## Tools
 
 ngspice 45, xschem, Icarus Verilog, Yosys and the IHP SG13G2 kit under `$PDK_ROOT` come with the
-machine. `.ci/run` installs the Debian packages that the tests use (tcl, tcllib, make, bc).
+machine. `.ci/run` installs the Debian packages that the tests use (tcl, tcllib, make) where
+they are missing. The threshold plot in `doc/` is redrawn by `tclsh scripts/plot_vt_length.tcl`,
+which needs gnuplot (Debian's gnuplot-nox). CI does not redraw it.
