@@ -22,3 +22,11 @@ Two paths carried the memory.
 - oa and ob each drive one matched minimum inverter, and the SR latch takes the inverted outputs
   (NOR in cmp_n, NAND in cmp_p), so the load on oa and ob is the same at the start of every
   decision whatever q holds.
+
+## Still open
+
+With both changes every case decides right at tt, ss_hot, ff_cold and ff_hot (`cmp_decide`,
+schematic). At ss_cold slice 9 at 0.8625 V still decides wrongly at 1 mV below its trip point after
+a sample 10 mV above it, so some memory of more than 1 mV is left there. Its source is not found
+yet. The preamplifier's recovery from the previous decision's kick and the hold node's residue
+are the next suspects.
