@@ -26,7 +26,10 @@ q is 1 when inp is above inn at the decision, and q and qb hold through reset.
 
 ## Results
 
-All figures are schematic. Window charge is the charge drawn from vh or the tap between the
+These figures are from the first preamplifier cut, before the pair-drain reset and the matched
+inverters of *Decision that depends on the previous one*, with `cmp_decide` on single slices. The
+figures of the cells as they are now, on the core's slices and with 30 offset samples, are in the
+README's results table. All figures are schematic. Window charge is the charge drawn from vh or the tap between the
 comparator clock edge and the latch's regeneration.
 
 | Figure | Bench | tt | ss_hot | ss_cold | ff_cold | ff_hot |
@@ -48,6 +51,8 @@ comparator clock edge and the latch's regeneration.
 
 ## Open points
 
+- The 30-sample runs of the current cells give 10.18 mV (PMOS) and 7.75 mV (NMOS) of offset sigma at
+  tt, so the five-sample figures above were low. Both rows are open.
 - At ff_hot the NMOS slices at 0.6 V and 0.8625 V decide wrongly at 1 mV below their trip point
   when q starts high. The trip point is found with q starting low, so the decision carries more
   than 1 mV of memory of the SR latch's state. It appeared when we grew the latch pair and the
