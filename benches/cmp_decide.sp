@@ -3,8 +3,7 @@ cmp_decide: comparator decision time at 1 mV from each slice's own trip point, o
 .include ../spice/core.spice
 .include ../build/netlist/ladder.spice
 .include ../build/netlist/clkgen.spice
-.include ../build/netlist/cmp_p.spice
-.include ../build/netlist/cmp_n.spice
+.include sg13g2_stdcell.spice
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ

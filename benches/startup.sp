@@ -50,7 +50,7 @@ while index lt nsamples
 end
 
 * CODES
-* Even samples are mid-code 1 and odd ones mid-code 14. scripts/codes.tcl counts the cycles.
+* Even samples are mid-code 1 and odd ones mid-code 14. scripts/codes.tcl checks them and counts the cycles.
 let index = 0
 while index lt nsamples
   let time_read = (index + $&latency + 0.75) * $&period
@@ -59,8 +59,7 @@ while index lt nsamples
   meas tran bit2 find v(d2) at=$&time_read
   meas tran bit3 find v(d3) at=$&time_read
   let code = (bit0 gt 0.5) + 2*(bit1 gt 0.5) + 4*(bit2 gt 0.5) + 8*(bit3 gt 0.5)
-  let expected = 1 + 13*(index % 2)
-  echo "sample $&index code $&code expected $&expected"
+  echo "sample $&index code $&code"
   let index = index + 1
 end
 .endc

@@ -38,5 +38,4 @@ while index lt nsamples
   echo "sample $&index code $&code"
   let index = index + 1
 end
-rusage totaltime
 .endc
