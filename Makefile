@@ -1,7 +1,7 @@
 # dauflash build and test entry points
 
 XSCHEMRC := xschem/xschemrc
-CELLS    := th cmp_p cmp_n ladder clkgen
+CELLS    := th cmp_p cmp_n ladder ladder_mid clkgen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/dauflash.toml
 CORNER   ?= tt

@@ -39,7 +39,7 @@ Vrefn vrefn_src 0 {vrefn}
 Rrefn vrefn_src vrefn 10
 
 Xclkgen clk trk trk_b cmpn cmpp enc_clk vdd vss clkgen
-Xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 ladder6 ladder7 ladder8 ladder9 tap10 tap11 tap12 tap13 tap14 tap15 vss ladder
+Xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 ladder6 ladder9 tap10 tap11 tap12 tap13 tap14 tap15 vss ladder
 Xtap6 tap6 vss tap_source level={tap6}
 Xtap7 tap7 vss tap_source level={tap7}
 Xtap8 tap8 vss tap_source level={tap8}

@@ -35,7 +35,7 @@ Vrefp vrefp_src 0 {vrefp}
 Vrefn vrefn_src 0 {vrefn}
 Rrefp vrefp_src vrefp 50
 Rrefn vrefn_src vrefn 50
-Xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vss ladder
+Xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vss ladder
 
 * COMPARATOR CLOCKS
 Vcmpp cmpp_src 0 PULSE({vdd} {vdd * (1 - clocked)} 2.1n 125p 125p 1.875n 4n)

@@ -8,7 +8,7 @@
 
 * CLOCKS AND REFERENCE
 xclkgen clk trk trk_b cmpn cmpp enc_clk vdd vss clkgen
-xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vss ladder
+xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vss ladder
 
 * CORE
 xcore vin vh trk trk_b cmpn cmpp tap6 tap7 tap8 tap9 t6 t7 t8 t9 vdd vss core
@@ -44,8 +44,6 @@ xwire_tap3 tap3 vss cparasitic c=5f
 xwire_tap4 tap4 vss cparasitic c=5f
 xwire_tap5 tap5 vss cparasitic c=5f
 xwire_tap6 tap6 vss cparasitic c=5f
-xwire_tap7 tap7 vss cparasitic c=5f
-xwire_tap8 tap8 vss cparasitic c=5f
 xwire_tap9 tap9 vss cparasitic c=5f
 xwire_tap10 tap10 vss cparasitic c=5f
 xwire_tap11 tap11 vss cparasitic c=5f

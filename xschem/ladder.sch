@@ -4,10 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {Segments: rppd 4u x 1.3u, about 102 ohm each, 1.63 kohm in all, so the ladder draws 0.37 mA from the reference} -200 -1400 0 0 0.3 0.3 {}
+T {Segments: rppd 4u x 1.3u, about 102 ohm each, 1.63 kohm in all with the three in ladder_mid, so the string draws 0.37 mA} -200 -1400 0 0 0.3 0.3 {}
 T {Wide segments keep the 0.5 um end effects and width error small against the body} -200 -1370 0 0 0.3 0.3 {}
 T {Taps: cap_cmim 18u x 18u, about 0.5 pF, holds one slice's residual kick to about 1 mV} -200 -1340 0 0 0.3 0.3 {}
 T {R_seg * C_tap is about 50 ps, far under the 0.2 ns that start-up allows} -200 -1310 0 0 0.3 0.3 {}
+T {Taps 6 to 9 and the segments between them are in ladder_mid, which the core holds} -200 -1280 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -200 -1250 0 0 {name=p_vrefp lab=vrefp}
 C {devices/iopin.sym} -200 -1220 0 0 {name=p_vrefn lab=vrefn}
 C {devices/opin.sym} -200 -1130 0 0 {name=p_tap1 lab=tap1}
@@ -16,8 +17,6 @@ C {devices/opin.sym} -200 -1070 0 0 {name=p_tap3 lab=tap3}
 C {devices/opin.sym} -200 -1040 0 0 {name=p_tap4 lab=tap4}
 C {devices/opin.sym} -200 -1010 0 0 {name=p_tap5 lab=tap5}
 C {devices/opin.sym} -200 -980 0 0 {name=p_tap6 lab=tap6}
-C {devices/opin.sym} -200 -950 0 0 {name=p_tap7 lab=tap7}
-C {devices/opin.sym} -200 -920 0 0 {name=p_tap8 lab=tap8}
 C {devices/opin.sym} -200 -890 0 0 {name=p_tap9 lab=tap9}
 C {devices/opin.sym} -200 -860 0 0 {name=p_tap10 lab=tap10}
 C {devices/opin.sym} -200 -830 0 0 {name=p_tap11 lab=tap11}
@@ -44,15 +43,6 @@ C {devices/lab_pin.sym} 200 -470 0 0 {name=l_r5m lab=tap4}
 C {sg13g2_pr/rppd.sym} 200 -600 0 0 {name=R6 w=4e-6 l=1.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 200 -630 0 0 {name=l_r6p lab=tap6}
 C {devices/lab_pin.sym} 200 -570 0 0 {name=l_r6m lab=tap5}
-C {sg13g2_pr/rppd.sym} 200 -700 0 0 {name=R7 w=4e-6 l=1.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 200 -730 0 0 {name=l_r7p lab=tap7}
-C {devices/lab_pin.sym} 200 -670 0 0 {name=l_r7m lab=tap6}
-C {sg13g2_pr/rppd.sym} 200 -800 0 0 {name=R8 w=4e-6 l=1.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 200 -830 0 0 {name=l_r8p lab=tap8}
-C {devices/lab_pin.sym} 200 -770 0 0 {name=l_r8m lab=tap7}
-C {sg13g2_pr/rppd.sym} 200 -900 0 0 {name=R9 w=4e-6 l=1.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 200 -930 0 0 {name=l_r9p lab=tap9}
-C {devices/lab_pin.sym} 200 -870 0 0 {name=l_r9m lab=tap8}
 C {sg13g2_pr/rppd.sym} 200 -1000 0 0 {name=R10 w=4e-6 l=1.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 200 -1030 0 0 {name=l_r10p lab=tap10}
 C {devices/lab_pin.sym} 200 -970 0 0 {name=l_r10m lab=tap9}
@@ -89,18 +79,6 @@ C {devices/lab_pin.sym} 500 -420 0 0 {name=l_c4m lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 500 -550 0 0 {name=C5 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -580 0 0 {name=l_c5p lab=tap5}
 C {devices/lab_pin.sym} 500 -520 0 0 {name=l_c5m lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 500 -650 0 0 {name=C6 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 500 -680 0 0 {name=l_c6p lab=tap6}
-C {devices/lab_pin.sym} 500 -620 0 0 {name=l_c6m lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 500 -750 0 0 {name=C7 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 500 -780 0 0 {name=l_c7p lab=tap7}
-C {devices/lab_pin.sym} 500 -720 0 0 {name=l_c7m lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 500 -850 0 0 {name=C8 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 500 -880 0 0 {name=l_c8p lab=tap8}
-C {devices/lab_pin.sym} 500 -820 0 0 {name=l_c8m lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 500 -950 0 0 {name=C9 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 500 -980 0 0 {name=l_c9p lab=tap9}
-C {devices/lab_pin.sym} 500 -920 0 0 {name=l_c9m lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 500 -1050 0 0 {name=C10 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -1080 0 0 {name=l_c10p lab=tap10}
 C {devices/lab_pin.sym} 500 -1020 0 0 {name=l_c10m lab=vss}
