@@ -9,7 +9,7 @@ CORNER   ?= tt
 export PDK := ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists encoder test unit signoff ramp clean
+.PHONY: all netlists encoder test unit signoff ramp crossings clean
 
 all: netlists encoder
 
@@ -30,6 +30,16 @@ encoder: build/cosim/encoder_cosim.vvp build/encoder/encoder_cells.spice
 # MAIN JOB: THE WHOLE CONVERTER ON A RAMP
 ramp: all
 	signoff sim $(CONFIG) ramp --corner $(CORNER)
+
+# CROSSINGS OF THE RANGES
+# Outside CI: each block's shortest bench at the crossings that the specification's ranges allow.
+CROSSINGS         := ff_hot_low,sf_typ,fs_typ,tt_pass_wcs,tt_pass_bcs
+CROSSING_BENCHES  := th_settle ped_kick cmp_decide offset_p offset_n
+
+crossings: all
+	@mkdir -p build/crossings
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 5 \
+	    --out build/crossings/signoff | tee build/crossings/crossings.log
 
 # TESTS
 unit: all
