@@ -1,0 +1,593 @@
+drc off
+snap internal
+units internal
+crashbackups stop
+
+set netlist_dir build/netlist
+set out_dir build/layout
+file mkdir $out_dir/devices
+addpath $out_dir/devices
+
+# Sizes come from the leaf netlists at run time, so a resized leaf needs only a rebuild.
+# The tables below fix placement by device name; NAME.K is finger or segment K of a split device.
+
+# GRID AND RULES (internal units of 5 nm)
+set nm5 200                    ;# internal units per um
+set wire 60                    ;# M3 track and M4 riser width
+set pitch 120                  ;# track and riser pitch
+set stub 40                    ;# M2 stub width, equal to the kit's contact columns
+set cut 40                     ;# via1 to via4 size
+set segment_max 20.0           ;# longest rppd segment (um)
+set finger_max 4.0             ;# widest MOS finger (um)
+set mos_gap 120
+set res_gap 200
+set cap_gap 240
+
+# SLICE PLACEMENT
+# Rows run bottom to top. The preamplifier pair is ABBA between dummies, the loads ABBA,
+# and each latch is mirrored about its tail.
+set plan(cmp_p) {
+    {res  vss {RL1.0 RL2.0 RL2.1 RL1.1 | RB.*}}
+    {nmos vss {MR3 MR1 M5 M6 MR2 MR4 | MIN_oa MBN1 MQN1 MQN2 MBN2 MIN_ob}}
+    {pmos vdd {DUMMY MP1.0 MP2.0 MP2.1 MP1.1 DUMMY | MB MP0 | M3 M1 MT M2 M4 | MIP_oa MBP1 MBP2 MQP2 MQP1 MIP_ob}}
+}
+set plan(cmp_n) {
+    {res  vss {RL1.0 RL2.0 RL2.1 RL1.1 | RB.*}}
+    {nmos vss {DUMMY MN1.0 MN2.0 MN2.1 MN1.1 DUMMY | MB MN0 | M3 M1 MT M2 M4 | MIN_oa MBN1 MBN2 MQN2 MQN1 MIN_ob}}
+    {pmos vdd {MR3 MR1 M5 M6 MR2 MR4 | MIP_oa MBP1 MQP1 MQP2 MBP2 MIP_ob}}
+}
+set split(cmp_p) {MP1 MP2}
+set split(cmp_n) {MN1 MN2}
+set ports(cmp_p) {inp top inn top vss both vdd bottom clkb bottom q bottom qb bottom}
+set ports(cmp_n) {inp top inn top vss both vdd bottom clk bottom q bottom qb bottom}
+
+# TRACK-AND-HOLD PLACEMENT
+# The boosted-well PMOS share one well tied to top. Ch is two halves because one cap_cmim
+# stops at 30 um a side.
+set plan(th) {
+    {nmos vss {Msw | Mbot Mpon Mpong | Mdis Mcas Moff}}
+    {pmos top {Mchg Mpass Mpoff}}
+}
+set split(th) {}
+set ports(th) {vin bottom vh top trk bottom trk_b bottom vdd bottom vss both}
+set caps(th) {{XCh 2} XCb XCped}
+
+# LADDER TAPS 6 TO 9
+set plan(ladder_mid) {
+    {res vss {R7 R8 R9}}
+}
+set split(ladder_mid) {}
+set ports(ladder_mid) {tap6 bottom tap7 bottom tap8 bottom tap9 bottom vss bottom}
+set caps(ladder_mid) {XC6 XC7 XC8 XC9}
+
+# NETLIST READING
+proc to_um {text} {
+    set text [string tolower $text]
+    if {[regexp {^([-0-9.e+]+)u$} $text -> value]} { return $value }
+    if {[regexp {^([-0-9.e+]+)n$} $text -> value]} { return [expr {$value * 1e-3}] }
+    return [expr {$text * 1e6}]
+}
+
+proc read_leaf {cell} {
+    global netlist_dir
+    set handle [open $netlist_dir/$cell.spice]
+    set text [read $handle]
+    close $handle
+    set devices [dict create]
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $cell} {
+            set inside 1
+            continue
+        }
+        if {!$inside} continue
+        if {[lindex $words 0] eq ".ends"} break
+        if {![string match X* [lindex $words 0]]} continue
+        set name [string range [lindex $words 0] 1 end]
+        set nodes {}
+        set params [dict create ng 1]
+        set model ""
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                dict set params $key $value
+            } elseif {[regexp {^(sg13_lv_nmos|sg13_lv_pmos|rppd|cap_cmim)$} $word]} {
+                set model $word
+            } else {
+                lappend nodes $word
+            }
+        }
+        if {$model eq ""} { error "$cell: no kit device in line '$line'" }
+        if {[dict get $params m] != 1} { error "$cell: $name has m=[dict get $params m]" }
+        dict set devices $name [dict create model $model nodes $nodes \
+            w [to_um [dict get $params w]] l [to_um [dict get $params l]] ng [dict get $params ng]]
+    }
+    return $devices
+}
+
+proc grid {um} { return [expr {round($um * 200) / 200.0}] }
+
+# DEVICE LIBRARY
+# Each distinct device is generated once into devlib and placed with getcell. Its labels
+# are read back from the saved .mag.
+array set made {}
+
+proc device_def {model args} {
+    global made out_dir
+    set key [list $model {*}$args]
+    if {[info exists made($key)]} { return $made($key) }
+    load devlib
+    box values 0 0 0 0
+    set instance dev[array size made]
+    magic::gencell sg13g2::$model $instance {*}$args
+    set def [instance list celldef $instance]
+    load $def
+    select top cell
+    set bbox [box values]
+    save $out_dir/devices/$def
+    set handle [open $out_dir/devices/$def.mag]
+    set text [read $handle]
+    close $handle
+    set scale 2
+    regexp {magscale (\d+) (\d+)} $text -> numerator denominator
+    if {[info exists numerator]} { set scale [expr {2 * $numerator / $denominator}] }
+    set labels [dict create]
+    foreach {-> x y name} [regexp -all -inline -line {^rlabel \S+ (-?\d+) (-?\d+) -?\d+ -?\d+ \d+ (\S+)$} $text] {
+        dict set labels $name [list [expr {$x * $scale}] [expr {$y * $scale}]]
+    }
+    set vias {}
+    if {[regexp {<< via1 >>\n((?:rect [^\n]*\n)*)} $text -> body]} {
+        foreach {-> x1 y1 x2 y2} [regexp -all -inline {rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $body] {
+            lappend vias [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+        }
+    }
+    set made($key) [dict create def $def bbox $bbox labels $labels vias [merge_boxes $vias]]
+    return $made($key)
+}
+
+# Touching boxes joined into their bounding boxes: the kit's via1 areas, one per terminal.
+proc merge_boxes {boxes} {
+    set groups {}
+    foreach b $boxes {
+        set merged $b
+        set rest {}
+        foreach g $groups {
+            lassign $g gx1 gy1 gx2 gy2
+            lassign $merged mx1 my1 mx2 my2
+            if {$gx1 <= $mx2 && $mx1 <= $gx2 && $gy1 <= $my2 && $my1 <= $gy2} {
+                set merged [list [expr {min($gx1, $mx1)}] [expr {min($gy1, $my1)}] [expr {max($gx2, $mx2)}] [expr {max($gy2, $my2)}]]
+            } else {
+                lappend rest $g
+            }
+        }
+        set groups [concat $rest [list $merged]]
+    }
+    return $groups
+}
+
+# ITEM EXPANSION
+# A row item becomes one or more placed parts: {kind def-info pins-proc data}.
+proc expand_items {cell devices kind bulk items} {
+    global split segment_max finger_max
+    set parts {}
+    set dummy_count 0
+    foreach item $items {
+        if {$item eq "|"} {
+            lappend parts gap
+            continue
+        }
+        if {$item eq "DUMMY"} {
+            set pair [lindex $split($cell) 0]
+            set info [dict get $devices $pair]
+            set finger [expr {[dict get $info w] / [dict get $info ng]}]
+            lappend parts [list mos [dict get $info model] [grid $finger] [dict get $info l] 1 \
+                [list $bulk $bulk $bulk $bulk]]
+            incr dummy_count
+            continue
+        }
+        if {[regexp {^(\w+)\.\*$} $item -> name]} {
+            set info [dict get $devices $name]
+            set count [expr {int(ceil([dict get $info l] / $segment_max - 1e-9))}]
+            for {set k 0} {$k < $count} {incr k} { lappend parts [resistor_part $name $info $count $k] }
+            continue
+        }
+        regexp {^(\w+)(?:\.(\d+))?$} $item -> name index
+        set info [dict get $devices $name]
+        set model [dict get $info model]
+        if {$model eq "rppd"} {
+            set count [expr {int(ceil([dict get $info l] / $segment_max - 1e-9))}]
+            if {$index eq ""} {
+                for {set k 0} {$k < $count} {incr k} { lappend parts [resistor_part $name $info $count $k] }
+            } else {
+                if {$count % 2} { set count [expr {$count + 1}] }
+                set half [expr {$count / 2}]
+                for {set k [expr {$index * $half}]} {$k < ($index + 1) * $half} {incr k} {
+                    lappend parts [resistor_part $name $info $count $k]
+                }
+            }
+            continue
+        }
+        set ng [expr {[dict get $info ng] * int(ceil([dict get $info w] / [dict get $info ng] / $finger_max - 1e-9))}]
+        set finger [grid [expr {[dict get $info w] / $ng}]]
+        if {[lindex [dict get $info nodes] 3] ne $bulk} {
+            error "$cell: $name has its body on [lindex [dict get $info nodes] 3], not on the row's $bulk"
+        }
+        if {$index eq ""} {
+            lappend parts [list mos $model $finger [dict get $info l] $ng [dict get $info nodes]]
+        } else {
+            lappend parts [list mos $model $finger [dict get $info l] 1 [dict get $info nodes]]
+        }
+    }
+    return $parts
+}
+
+# Segment K of COUNT: even segments run top to bottom, odd ones back up.
+proc resistor_part {name info count k} {
+    lassign [dict get $info nodes] first last body
+    set nodes [list $first]
+    for {set j 1} {$j < $count} {incr j} { lappend nodes ${name}_$j }
+    lappend nodes $last
+    set length [grid [expr {[dict get $info l] / $count}]]
+    set a [lindex $nodes $k]
+    set b [lindex $nodes [expr {$k + 1}]]
+    if {$k % 2} { return [list res rppd [dict get $info w] $length 1 [list $b $a $body]] }
+    return [list res rppd [dict get $info w] $length 1 [list $a $b $body]]
+}
+
+proc part_def {part} {
+    lassign $part kind model w l nf
+    if {$kind eq "mos" && [narrow $w]} {
+        set info [device_def $model w $w l $l nf $nf topc 0 botc 0]
+        set labels [dict get $info labels]
+        set label_y [lindex [dict get $labels [lsearch -inline -glob [dict keys $labels] D*]] 1]
+        set y1 [lindex [dict get $info bbox] 1]
+        dict set info lift [expr {max(0, $y1 - ($label_y - [gate_drop $w] - 56))}]
+        return $info
+    }
+    if {$kind eq "mos"} {
+        return [device_def $model w $w l $l nf $nf topc 0 botc 1]
+    }
+    return [device_def rppd w $w l $l bar 0 guard 0]
+}
+
+# Pins of a part placed with its def origin at (ox, oy): {net x y dir}. Terminals are the
+# kit's via1 areas: resistor ends top and bottom, gate pads below the source and drain columns.
+# A narrow MOS has no kit gate contact, and gets its own one 0.25 um below the channel.
+proc part_pins {part info ox oy} {
+    lassign $part kind model w l nf nodes
+    set pins {}
+    set vias [lsort -real -index 1 [dict get $info vias]]
+    if {$kind eq "res"} {
+        lassign [box_centre [lindex $vias end]] x1 y1
+        lassign [box_centre [lindex $vias 0]] x2 y2
+        lappend pins [list [lindex $nodes 0] [expr {$ox + $x1}] [expr {$oy + $y1}] up]
+        lappend pins [list [lindex $nodes 1] [expr {$ox + $x2}] [expr {$oy + $y2}] down]
+        return $pins
+    }
+    lassign $nodes drain gate source
+    set labels [dict get $info labels]
+    set first [lsearch -inline -glob [dict keys $labels] D*]
+    set label_y [lindex [dict get $labels $first] 1]
+    set columns {}
+    set gates {}
+    foreach via $vias {
+        lassign [box_centre $via] x y
+        if {[lindex $via 3] < $label_y - 20} { lappend gates [list $x $y] } else { lappend columns [list $x $y] }
+    }
+    set k 0
+    foreach column [lsort -real -index 0 $columns] {
+        lassign $column x y
+        set net [expr {$k % 2 ? $source : $drain}]
+        lappend pins [list $net [expr {$ox + $x}] [expr {$oy + $y}] up [expr {[narrow $w] ? "grow" : ""}]]
+        incr k
+    }
+    if {[narrow $w]} {
+        set x [expr {([lindex [lindex $columns 0] 0] + [lindex [lindex $columns 1] 0]) / 2}]
+        lappend pins [list $gate [expr {$ox + $x}] [expr {$oy + $label_y - [gate_drop $w]}] down narrow $l]
+    }
+    foreach gate_pad $gates {
+        lassign $gate_pad x y
+        lappend pins [list $gate [expr {$ox + $x}] [expr {$oy + $y}] down]
+    }
+    return $pins
+}
+
+proc box_centre {b} {
+    lassign $b x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+}
+
+proc lift {info} { return [expr {[dict exists $info lift] ? [dict get $info lift] : 0}] }
+
+proc narrow {w} { return [expr {$w < 0.95}] }
+
+proc gate_drop {w} { return [expr {round($w * 100) + 80}] }
+
+# BOXES
+proc paint_box {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+# A via of LAYER centred at (x, y), with metal pads below and above.
+proc via_at {layer below above x y {size 40} {pad 60}} {
+    set h [expr {$size / 2}]
+    set p [expr {$pad / 2}]
+    paint_box $below [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    paint_box $above [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    paint_box $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Tap strip of LENGTH at (x, y): diffusion 0.32 um high, contacts along it, metal1 over them.
+proc tap_strip {kind x1 x2 y} {
+    set diff [expr {$kind eq "n" ? "nsubdiff" : "psubdiff"}]
+    set cont [expr {$kind eq "n" ? "nsubdiffcont" : "psubdiffcont"}]
+    paint_box metal1 [expr {$x1 + 6}] [expr {$y + 6}] [expr {$x2 - 6}] [expr {$y + 58}]
+    paint_box $diff $x1 $y $x2 [expr {$y + 64}]
+    paint_box $cont [expr {$x1 + 16}] [expr {$y + 16}] [expr {$x2 - 16}] [expr {$y + 48}]
+}
+
+# A narrow MOS: the kit's gate contact would sit too near the drain and source metal1 and
+# metal2, so its poly is carried down to a contact of our own and the drain and source metal1
+# grow upward to the minimum area.
+proc narrow_gate {x y length} {
+    set half [expr {round($length * 100)}]
+    paint_box poly [expr {$x - $half}] [expr {$y + 70}] [expr {$x + $half}] $y
+    paint_box poly [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] [expr {$y + 30}]
+    paint_box metal1 [expr {$x - 30}] [expr {$y - 36}] [expr {$x + 30}] [expr {$y + 36}]
+    paint_box polycont [expr {$x - 16}] [expr {$y - 16}] [expr {$x + 16}] [expr {$y + 16}]
+    paint_box metal2 [expr {$x - 20}] [expr {$y - 30}] [expr {$x + 20}] [expr {$y + 30}]
+    paint_box via1 [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
+}
+
+# CELL BUILD
+# Each row is placed bottom-aligned over its tap strip. Pins leave on metal2 stubs: drains,
+# sources and resistor tops upward, gates, resistor bottoms and taps downward. Each channel
+# between rows holds metal3 tracks, the upper half for pins coming down and the lower half
+# for pins coming up, so no two stubs ever cross. Nets that use more than one half, or leave
+# the cell, meet on a metal4 riser right of the rows.
+proc build_cell {cell} {
+    global plan ports caps wire pitch stub mos_gap res_gap cap_gap
+    set devices [read_leaf $cell]
+    set rows $plan($cell)
+    set row_count [llength $rows]
+
+    # expand rows and place parts in x
+    set placed {}
+    set row_x1 0
+    foreach row $rows {
+        lassign $row kind bulk items
+        set parts [expand_items $cell $devices $kind $bulk $items]
+        set x 200
+        set gap [expr {$kind eq "res" ? $res_gap : $mos_gap}]
+        set list {}
+        foreach part $parts {
+            if {$part eq "gap"} {
+                incr x [expr {2 * $gap}]
+                continue
+            }
+            set info [part_def $part]
+            lassign [dict get $info bbox] bx1 by1 bx2 by2
+            lappend list [list $part $info [expr {$x - $bx1}]]
+            set x [expr {$x + $bx2 - $bx1 + $gap}]
+        }
+        set row_x1 [expr {max($row_x1, $x)}]
+        lappend placed $list
+    }
+
+    # pins in x, relative y; nets per channel half
+    set tap_x [expr {100}]
+    set halves [dict create]
+    set row_geometry {}
+    for {set r 0} {$r < $row_count} {incr r} {
+        lassign [lindex $rows $r] kind bulk
+        set top 0
+        set bottom 0
+        set pins {}
+        foreach entry [lindex $placed $r] {
+            lassign $entry part info ox
+            lassign [dict get $info bbox] bx1 by1 bx2 by2
+            set oy [expr {[lift $info] - $by1}]
+            set top [expr {max($top, $by2 - $by1 + [lift $info])}]
+            lappend pins {*}[part_pins $part $info $ox $oy]
+        }
+        set tap_gap [expr {$kind eq "res" ? 200 : 80}]
+        set strip_y [expr {-64 - $tap_gap}]
+        lappend pins [list $bulk $tap_x [expr {$strip_y + 32}] down]
+        lappend row_geometry [dict create kind $kind bulk $bulk top $top bottom [expr {$strip_y}] \
+            strip $strip_y pins $pins]
+        foreach pin $pins {
+            lassign $pin net x y dir
+            set key [expr {$dir eq "up" ? "[expr {$r + 1}] b" : "$r a"}]
+            dict lappend halves $key $net
+        }
+    }
+
+    # tracks per half, channel heights, row heights
+    set tracks [dict create]
+    set y 0
+    set row_base {}
+    set track_y [dict create]
+    for {set c 0} {$c <= $row_count} {incr c} {
+        set y [expr {$y + 100}]
+        foreach side {b a} {
+            set nets {}
+            if {[dict exists $halves "$c $side"]} { set nets [lsort -unique [dict get $halves "$c $side"]] }
+            foreach net $nets {
+                dict set track_y "$c $side $net" [expr {$y + $wire / 2}]
+                set y [expr {$y + $pitch}]
+            }
+            if {$side eq "b" && [llength $nets]} { set y [expr {$y + $pitch}] }
+        }
+        set y [expr {$y + 100}]
+        if {$c == 0} { set cell_bottom 0 }
+        if {$c < $row_count} {
+            set geometry [lindex $row_geometry $c]
+            lappend row_base [expr {$y - [dict get $geometry bottom]}]
+            set y [expr {[lindex $row_base end] + [dict get $geometry top]}]
+        }
+    }
+    set cell_top $y
+
+    # which nets need a riser
+    set nets_halves [dict create]
+    dict for {key y} $track_y {
+        lassign $key c side net
+        dict lappend nets_halves $net $key
+    }
+    set port_list [dict keys $ports($cell)]
+    set cap_nets {}
+    if {[info exists caps($cell)]} {
+        foreach entry $caps($cell) {
+            lassign [dict get $devices [string range [lindex $entry 0] 1 end] nodes] top bottom
+            lappend cap_nets $top $bottom
+        }
+    }
+    set riser_nets {}
+    foreach net [lsort [dict keys $nets_halves]] {
+        if {[llength [dict get $nets_halves $net]] > 1 || $net in $port_list || $net in $cap_nets} {
+            lappend riser_nets $net
+        }
+    }
+    foreach net $port_list {
+        if {$net ni $riser_nets} { lappend riser_nets $net }
+    }
+    set riser_x [dict create]
+    set x [expr {$row_x1 + 300}]
+    foreach net $riser_nets {
+        dict set riser_x $net $x
+        incr x $pitch
+    }
+    set risers_end $x
+
+    # draw
+    load $cell
+    for {set r 0} {$r < $row_count} {incr r} {
+        set base [lindex $row_base $r]
+        set geometry [lindex $row_geometry $r]
+        foreach entry [lindex $placed $r] {
+            lassign $entry part info ox
+            lassign [dict get $info bbox] bx1 by1 bx2 by2
+            set y [expr {$base + [lift $info]}]
+            box values [expr {$ox + $bx1}] $y [expr {$ox + $bx1}] $y
+            getcell [dict get $info def]
+        }
+        set kind [dict get $geometry kind]
+        set strip [expr {$base + [dict get $geometry strip]}]
+        tap_strip [expr {$kind eq "pmos" ? "n" : "p"}] 0 $row_x1 $strip
+        paint_box metal2 [expr {$tap_x - 20}] [expr {$strip + 2}] [expr {$tap_x + 20}] [expr {$strip + 62}]
+        paint_box via1 [expr {$tap_x - 20}] [expr {$strip + 12}] [expr {$tap_x + 20}] [expr {$strip + 52}]
+        if {$kind eq "pmos"} {
+            paint_box nwell -80 [expr {$strip - 80}] [expr {$row_x1 + 80}] [expr {$base + [dict get $geometry top]}]
+        }
+        foreach pin [dict get $geometry pins] {
+            lassign $pin net x y dir special length
+            set y [expr {$y + $base}]
+            if {$special eq "narrow"} { narrow_gate $x $y $length }
+            if {$special eq "grow"} { paint_box metal1 [expr {$x - 30}] [expr {$y - 20}] [expr {$x + 30}] [expr {$y + 70}] }
+            set key [expr {$dir eq "up" ? "[expr {$r + 1}] b $net" : "$r a $net"}]
+            set ty [dict get $track_y $key]
+            set end [expr {$dir eq "up" ? $ty + 30 : $ty - 30}]
+            paint_box metal2 [expr {$x - $stub / 2}] $y [expr {$x + $stub / 2}] $end
+            paint_box metal3 [expr {$x - 30}] [expr {$ty - 30}] [expr {$x + 30}] [expr {$ty + 30}]
+            paint_box via2 [expr {$x - 20}] [expr {$ty - 20}] [expr {$x + 20}] [expr {$ty + 20}]
+            dict lappend spans $key $x
+        }
+    }
+
+    # tracks
+    set riser_span [dict create]
+    dict for {key xs} $spans {
+        lassign $key c side net
+        set ty [dict get $track_y $key]
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
+        if {[dict exists $riser_x $net]} {
+            set x2 [dict get $riser_x $net]
+            paint_box metal3 [expr {$x1 - 30}] [expr {$ty - 30}] [expr {$x2 + 30}] [expr {$ty + 30}]
+            paint_box via3 [expr {$x2 - 20}] [expr {$ty - 20}] [expr {$x2 + 20}] [expr {$ty + 20}]
+            dict lappend riser_span $net $ty
+        } else {
+            paint_box metal3 [expr {$x1 - 30}] [expr {$ty - 30}] [expr {$x2 + 30}] [expr {$ty + 30}]
+        }
+    }
+
+    # caps right of the risers, each with its plate straps back to the risers
+    set cap_x [expr {$risers_end + 800}]
+    set y 200
+    set cap_right $cap_x
+    if {[info exists caps($cell)]} {
+        foreach entry $caps($cell) {
+            lassign $entry instance count
+            if {$count eq ""} { set count 1 }
+            set info [dict get $devices [string range $instance 1 end]]
+            lassign [dict get $info nodes] top bottom
+            set w [dict get $info w]
+            set l [dict get $info l]
+            if {$count > 1} { set l [grid [expr {$l / $count}]] }
+            for {set k 0} {$k < $count} {incr k} {
+                set def [device_def cap_cmim w $w l $l]
+                lassign [dict get $def bbox] bx1 by1 bx2 by2
+                load $cell
+                box values [expr {$cap_x + 1000}] $y [expr {$cap_x + 1000}] $y
+                getcell [dict get $def def]
+                set px1 [expr {$cap_x + 1000}]
+                set py1 $y
+                set px2 [expr {$px1 + $bx2 - $bx1}]
+                set py2 [expr {$y + $by2 - $by1}]
+                set cap_right [expr {max($cap_right, $px2)}]
+                # bottom plate strap
+                set sy [expr {$py1 + 100}]
+                paint_box metal5 [expr {[dict get $riser_x $bottom] - 30}] $sy $px1 [expr {$sy + 200}]
+                via_at via4 metal4 metal5 [dict get $riser_x $bottom] [expr {$sy + 100}] 40 60
+                dict lappend riser_span $bottom [expr {$sy + 100}]
+                # top plate strap: topmetal1 off the plate to a topvia1 clear of the MIM
+                set ty [expr {$py2 - 160 - 200}]
+                set vx [expr {$px1 - 500}]
+                paint_box metal6 [expr {$vx - 180}] [expr {$ty - 200}] [expr {$px1 + 400}] [expr {$ty + 200}]
+                paint_box metal5 [expr {$vx - 130}] [expr {$ty - 130}] [expr {$vx + 130}] [expr {$ty + 130}]
+                paint_box via5 [expr {$vx - 90}] [expr {$ty - 90}] [expr {$vx + 90}] [expr {$ty + 90}]
+                paint_box metal5 [expr {[dict get $riser_x $top] - 30}] [expr {$ty - 100}] $vx [expr {$ty + 100}]
+                via_at via4 metal4 metal5 [dict get $riser_x $top] $ty 40 60
+                dict lappend riser_span $top $ty
+                set y [expr {$py2 + $cap_gap}]
+            }
+        }
+    }
+    set cell_top [expr {max($cell_top, $y)}]
+
+    # risers; ports reach the cell's edges
+    load $cell
+    foreach net $riser_nets {
+        set x [dict get $riser_x $net]
+        set ys {}
+        if {[dict exists $riser_span $net]} { set ys [dict get $riser_span $net] }
+        set side [expr {[dict exists $ports($cell) $net] ? [dict get $ports($cell) $net] : ""}]
+        if {$side in {top both}} { lappend ys $cell_top }
+        if {$side in {bottom both}} { lappend ys 0 }
+        set y1 [tcl::mathfunc::min {*}$ys]
+        set y2 [tcl::mathfunc::max {*}$ys]
+        if {$y1 > 0} { set y1 [expr {$y1 - 30}] }
+        if {$y2 < $cell_top} { set y2 [expr {$y2 + 30}] }
+        paint_box metal4 [expr {$x - 30}] $y1 [expr {$x + 30}] $y2
+        if {$side ne ""} {
+            set ly [expr {$side eq "bottom" ? $y1 + 30 : $y2 - 30}]
+            box values [expr {$x - 30}] [expr {$ly - 30}] [expr {$x + 30}] [expr {$ly + 30}]
+            label $net c metal4
+            port make
+        }
+    }
+    set bbox [list 0 0 [expr {max($cap_right, $risers_end)}] $cell_top]
+    set ::cell_ports($cell) $riser_x
+    set ::cell_bbox($cell) $bbox
+    return $bbox
+}
+
+# BUILD
+set only [expr {[info exists ::env(LAYOUT_CELL)] ? $::env(LAYOUT_CELL) : ""}]
+if {$only ne ""} {
+    build_cell $only
+    load $only
+    gds write $out_dir/$only.gds
+    quit -noprompt
+}
