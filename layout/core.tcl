@@ -42,7 +42,7 @@ set ports(cmp_p) {inp top inn top vss both vdd bottom clkb bottom q bottom qb bo
 set ports(cmp_n) {inp top inn top vss both vdd bottom clk bottom q bottom qb bottom}
 
 # TRACK-AND-HOLD PLACEMENT
-# The boosted-well PMOS share one well tied to top. Ch is two halves because one cap_cmim
+# The boosted-well PMOS share one well tied to top. Ch is four quarters because one cap_cmim
 # stops at 30 um a side.
 set plan(th) {
     {nmos vss {Msw | Mbot Mpon Mpong | Mdis Mcas Moff}}
@@ -50,7 +50,7 @@ set plan(th) {
 }
 set split(th) {}
 set ports(th) {vin bottom vh top trk bottom trk_b bottom vdd bottom vss both}
-set caps(th) {{XCh 2} XCb XCped}
+set caps(th) {{XCh 4} XCb XCped}
 
 # LADDER TAPS 6 TO 9
 set plan(ladder_mid) {
@@ -63,7 +63,7 @@ set caps(ladder_mid) {XC6 XC7 XC8 XC9}
 # NETLIST READING
 proc to_um {text} {
     set text [string tolower $text]
-    if {[regexp {^([-0-9.e+]+)u$} $text -> value]} { return $value }
+    if {[regexp {^([-0-9.e+]+)u$} $text -> value]} { return [expr {double($value)}] }
     if {[regexp {^([-0-9.e+]+)n$} $text -> value]} { return [expr {$value * 1e-3}] }
     return [expr {$text * 1e6}]
 }
@@ -207,7 +207,14 @@ proc expand_items {cell devices kind bulk items} {
             }
             continue
         }
-        set ng [expr {[dict get $info ng] * int(ceil([dict get $info w] / [dict get $info ng] / $finger_max - 1e-9))}]
+        set ng [dict get $info ng]
+        set fold [expr {int(ceil([dict get $info w] / $ng / $finger_max - 1e-9))}]
+        for {set limit 0} {$limit < 8} {incr limit} {
+            set finger [expr {[dict get $info w] / $ng / $fold * 100}]
+            if {abs($finger - round($finger)) < 1e-6} break
+            incr fold
+        }
+        set ng [expr {$ng * $fold}]
         set finger [grid [expr {[dict get $info w] / $ng}]]
         if {[lindex [dict get $info nodes] 3] ne $bulk} {
             error "$cell: $name has its body on [lindex [dict get $info nodes] 3], not on the row's $bulk"
@@ -236,7 +243,7 @@ proc resistor_part {name info count k} {
 
 proc part_def {part} {
     lassign $part kind model w l nf
-    if {$kind eq "mos" && [narrow $w]} {
+    if {$kind eq "mos"} {
         set info [device_def $model w $w l $l nf $nf topc 0 botc 0]
         set labels [dict get $info labels]
         set label_y [lindex [dict get $labels [lsearch -inline -glob [dict keys $labels] D*]] 1]
@@ -244,15 +251,11 @@ proc part_def {part} {
         dict set info lift [expr {max(0, $y1 - ($label_y - [gate_drop $w] - 56))}]
         return $info
     }
-    if {$kind eq "mos"} {
-        return [device_def $model w $w l $l nf $nf topc 0 botc 1]
-    }
     return [device_def rppd w $w l $l bar 0 guard 0]
 }
 
-# Pins of a part placed with its def origin at (ox, oy): {net x y dir}. Terminals are the
-# kit's via1 areas: resistor ends top and bottom, gate pads below the source and drain columns.
-# A narrow MOS has no kit gate contact, and gets its own one 0.25 um below the channel.
+# Pins of a part placed with its def origin at (ox, oy): {net x y dir special}. Terminals are
+# the kit's via1 areas (resistor ends, source and drain columns) and our own gate contacts.
 proc part_pins {part info ox oy} {
     lassign $part kind model w l nf nodes
     set pins {}
@@ -281,13 +284,10 @@ proc part_pins {part info ox oy} {
         lappend pins [list $net [expr {$ox + $x}] [expr {$oy + $y}] up [expr {[narrow $w] ? "grow" : ""}]]
         incr k
     }
-    if {[narrow $w]} {
-        set x [expr {([lindex [lindex $columns 0] 0] + [lindex [lindex $columns 1] 0]) / 2}]
-        lappend pins [list $gate [expr {$ox + $x}] [expr {$oy + $label_y - [gate_drop $w]}] down narrow $l]
-    }
-    foreach gate_pad $gates {
-        lassign $gate_pad x y
-        lappend pins [list $gate [expr {$ox + $x}] [expr {$oy + $y}] down]
+    set columns [lsort -real -index 0 $columns]
+    for {set k 0} {$k < $nf} {incr k} {
+        set x [expr {([lindex [lindex $columns $k] 0] + [lindex [lindex $columns [expr {$k + 1}]] 0]) / 2}]
+        lappend pins [list $gate [expr {$ox + $x}] [expr {$oy + $label_y - [gate_drop $w]}] down gate $l]
     }
     return $pins
 }
@@ -327,10 +327,11 @@ proc tap_strip {kind x1 x2 y} {
     paint_box $cont [expr {$x1 + 16}] [expr {$y + 16}] [expr {$x2 - 16}] [expr {$y + 48}]
 }
 
-# A narrow MOS: the kit's gate contact would sit too near the drain and source metal1 and
-# metal2, so its poly is carried down to a contact of our own and the drain and source metal1
-# grow upward to the minimum area.
-proc narrow_gate {x y length} {
+# Gate contacts are our own: the kit's sit too near the drain and source metal1 on narrow
+# fingers and too near their metal2 on long ones. Each finger's poly is carried down to a
+# contact 0.25 um below the channel. On a narrow finger the drain and source metal1 also grow
+# upward to the minimum area.
+proc gate_contact {x y length} {
     set half [expr {round($length * 100)}]
     paint_box poly [expr {$x - $half}] [expr {$y + 70}] [expr {$x + $half}] $y
     paint_box poly [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] [expr {$y + 30}]
@@ -483,7 +484,7 @@ proc build_cell {cell} {
         foreach pin [dict get $geometry pins] {
             lassign $pin net x y dir special length
             set y [expr {$y + $base}]
-            if {$special eq "narrow"} { narrow_gate $x $y $length }
+            if {$special eq "gate"} { gate_contact $x $y $length }
             if {$special eq "grow"} { paint_box metal1 [expr {$x - 30}] [expr {$y - 20}] [expr {$x + 30}] [expr {$y + 70}] }
             set key [expr {$dir eq "up" ? "[expr {$r + 1}] b $net" : "$r a $net"}]
             set ty [dict get $track_y $key]
@@ -524,7 +525,10 @@ proc build_cell {cell} {
             lassign [dict get $info nodes] top bottom
             set w [dict get $info w]
             set l [dict get $info l]
-            if {$count > 1} { set l [grid [expr {$l / $count}]] }
+            if {$count == 4} {
+                set w [grid [expr {$w / 2}]]
+                set l [grid [expr {$l / 2}]]
+            }
             for {set k 0} {$k < $count} {incr k} {
                 set def [device_def cap_cmim w $w l $l]
                 lassign [dict get $def bbox] bx1 by1 bx2 by2
