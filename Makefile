@@ -9,7 +9,7 @@ CORNER   ?= tt
 export PDK := ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists encoder test unit signoff ramp clean
+.PHONY: all netlists encoder layout test unit signoff ramp clean
 
 all: netlists encoder
 
@@ -21,6 +21,18 @@ build/netlist/%.spice: xschem/%.sch $(XSCHEMRC)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
+
+# CORE LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl layout/extblock.py build/netlist/th.spice build/netlist/cmp_p.spice \
+		build/netlist/cmp_n.spice build/netlist/ladder_mid.spice
+	@rm -rf build/layout && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep -q "Generating output for cell core" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
 
 # ENCODER: COSIMULATION AND KIT CELLS
 include mk/encoder.mk

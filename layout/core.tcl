@@ -57,7 +57,7 @@ set plan(ladder_mid) {
     {res vss {R7 R8 R9}}
 }
 set split(ladder_mid) {}
-set ports(ladder_mid) {tap6 bottom tap7 bottom tap8 bottom tap9 bottom vss bottom}
+set ports(ladder_mid) {tap6 top tap7 top tap8 top tap9 top vss top}
 set caps(ladder_mid) {XC6 XC7 XC8 XC9}
 
 # NETLIST READING
@@ -341,6 +341,21 @@ proc gate_contact {x y length} {
     paint_box via1 [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
 }
 
+# Tracks and risers of the comparator inputs sit at one end and the clocks at the other,
+# with the supplies between them.
+proc by_shield {a b} {
+    return [expr {[shield_rank $a] - [shield_rank $b]}]
+}
+
+proc shield_rank {net} {
+    switch -- $net {
+        inn - inp { return 0 }
+        vss - vdd { return 1 }
+        clk - clkb { return 3 }
+    }
+    return 2
+}
+
 # CELL BUILD
 # Each row is placed bottom-aligned over its tap strip. Pins leave on metal2 stubs: drains,
 # sources and resistor tops upward, gates, resistor bottoms and taps downward. Each channel
@@ -413,7 +428,7 @@ proc build_cell {cell} {
         set y [expr {$y + 100}]
         foreach side {b a} {
             set nets {}
-            if {[dict exists $halves "$c $side"]} { set nets [lsort -unique [dict get $halves "$c $side"]] }
+            if {[dict exists $halves "$c $side"]} { set nets [lsort -command by_shield [lsort -unique [dict get $halves "$c $side"]]] }
             foreach net $nets {
                 dict set track_y "$c $side $net" [expr {$y + $wire / 2}]
                 set y [expr {$y + $pitch}]
@@ -445,13 +460,11 @@ proc build_cell {cell} {
         }
     }
     set riser_nets {}
-    foreach net [lsort [dict keys $nets_halves]] {
-        if {[llength [dict get $nets_halves $net]] > 1 || $net in $port_list || $net in $cap_nets} {
+    foreach net [lsort -command by_shield [lsort [concat [dict keys $nets_halves] $port_list]]] {
+        if {$net in $riser_nets} continue
+        if {$net in $port_list || $net in $cap_nets || [llength [dict get $nets_halves $net]] > 1} {
             lappend riser_nets $net
         }
-    }
-    foreach net $port_list {
-        if {$net ni $riser_nets} { lappend riser_nets $net }
     }
     set riser_x [dict create]
     set x [expr {$row_x1 + 300}]
@@ -587,6 +600,144 @@ proc build_cell {cell} {
     return $bbox
 }
 
+# CORE
+# One row of cells: th, slices 6 to 9 on one pitch, then the ladder section. Metal5 buses run
+# above the row (vh and the taps, with vss between them) and below it (supplies and clocks),
+# so the tap wires and the clock wires lie on opposite sides of the slices.
+set instances {
+    th         th         {vin vin vh vh trk trk trk_b trk_b vdd vdd vss vss}
+    slice6     cmp_p      {inp vh inn tap6 clkb cmpp q t6 vdd vdd vss vss}
+    slice7     cmp_p      {inp vh inn tap7 clkb cmpp q t7 vdd vdd vss vss}
+    slice8     cmp_n      {inp vh inn tap8 clk cmpn q t8 vdd vdd vss vss}
+    slice9     cmp_n      {inp vh inn tap9 clk cmpn q t9 vdd vdd vss vss}
+    taps       ladder_mid {tap6 tap6 tap7 tap7 tap8 tap8 tap9 tap9 vss vss}
+}
+set buses_top {vss_top vh vss_shield tap6 tap7 tap8 tap9}
+set buses_bottom {vss vdd clocks}
+set bus_pitch 320
+set bus_width 200
+
+proc bus_of {net side} {
+    if {$side eq "top"} {
+        switch -- $net {
+            vss { return {vss_top vss_shield} }
+            vh - tap6 - tap7 - tap8 - tap9 { return [list $net] }
+        }
+    } else {
+        switch -- $net {
+            vss - vdd { return [list $net] }
+            cmpp - cmpn { return clocks }
+        }
+    }
+    return {}
+}
+
+proc build_core {} {
+    global instances buses_top buses_bottom bus_pitch bus_width ports
+    foreach cell {th cmp_p cmp_n ladder_mid} { build_cell $cell }
+
+    set y_cells [expr {600 + [llength $buses_bottom] * $bus_pitch + 400}]
+    set height 0
+    foreach cell {th cmp_p cmp_n ladder_mid} {
+        set height [expr {max($height, [lindex $::cell_bbox($cell) 3])}]
+    }
+    set slice_pitch [expr {max([lindex $::cell_bbox(cmp_p) 2], [lindex $::cell_bbox(cmp_n) 2]) + 600}]
+    set bus_y [dict create]
+    set y [expr {$y_cells + $height + 600}]
+    foreach bus $buses_top {
+        dict set bus_y $bus $y
+        incr y $bus_pitch
+    }
+    set core_top [expr {$y + 200}]
+    set y [expr {$y_cells - 600}]
+    foreach bus $buses_bottom {
+        dict set bus_y $bus $y
+        incr y -$bus_pitch
+    }
+
+    load core
+    set x 0
+    set drops {}
+    foreach {name cell connections} $instances {
+        load $cell
+        select top cell
+        lassign [box values] llx lly
+        load core
+        box values $x $y_cells $x $y_cells
+        getcell $cell
+        set dx [expr {$x - $llx}]
+        set dy [expr {$y_cells - $lly}]
+        foreach {pin net} $connections {
+            set rx [expr {$dx + [dict get $::cell_ports($cell) $pin]}]
+            set side [dict get $ports($cell) $pin]
+            foreach edge {top bottom} {
+                if {$side ne $edge && $side ne "both"} continue
+                set from [expr {$edge eq "top" ? $dy + [lindex $::cell_bbox($cell) 3] : $dy}]
+                lappend drops [list $net $rx $from $edge]
+            }
+        }
+        set width [expr {[lindex $::cell_bbox($cell) 2] - $llx}]
+        if {[string match slice* $name]} { set width $slice_pitch }
+        set x [expr {$x + $width + 1000}]
+    }
+
+    # riser extensions and their vias onto the buses
+    set bus_x [dict create]
+    set labelled {}
+    foreach drop $drops {
+        lassign $drop net rx from edge
+        set buses [bus_of $net $edge]
+        if {$buses eq {}} {
+            if {$edge eq "top"} continue
+            paint_box metal4 [expr {$rx - 30}] 0 [expr {$rx + 30}] $from
+            box values [expr {$rx - 30}] 0 [expr {$rx + 30}] 60
+            label $net c metal4
+            port make
+            continue
+        }
+        set ends {}
+        foreach bus $buses {
+            set by [dict get $bus_y $bus]
+            lappend ends $by
+            via_at via4 metal4 metal5 $rx $by 40 60
+            dict lappend bus_x $bus $rx
+        }
+        set far [expr {$edge eq "top" ? [tcl::mathfunc::max {*}$ends] + 30 : [tcl::mathfunc::min {*}$ends] - 30}]
+        paint_box metal4 [expr {$rx - 30}] $from [expr {$rx + 30}] $far
+    }
+
+    # buses; the shared clock line is cut between cmpp and cmpn
+    dict for {bus xs} $bus_x {
+        set y [dict get $bus_y $bus]
+        set h [expr {$bus_width / 2}]
+        if {$bus eq "clocks"} {
+            foreach net {cmpp cmpn} {
+                set own {}
+                foreach drop $drops {
+                    lassign $drop dnet rx
+                    if {$dnet eq $net} { lappend own $rx }
+                }
+                set x1 [expr {[tcl::mathfunc::min {*}$own] - 100}]
+                set x2 [expr {[tcl::mathfunc::max {*}$own] + 100}]
+                paint_box metal5 $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+                box values $x1 [expr {$y - $h}] [expr {$x1 + 200}] [expr {$y + $h}]
+                label $net c metal5
+                port make
+            }
+            continue
+        }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 100}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 100}]
+        paint_box metal5 $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+        if {$bus ni {vss_top vss_shield}} {
+            box values $x1 [expr {$y - $h}] [expr {$x1 + 200}] [expr {$y + $h}]
+            label $bus c metal5
+            port make
+        }
+    }
+    set ::core_top $core_top
+}
+
 # BUILD
 set only [expr {[info exists ::env(LAYOUT_CELL)] ? $::env(LAYOUT_CELL) : ""}]
 if {$only ne ""} {
@@ -595,3 +746,7 @@ if {$only ne ""} {
     gds write $out_dir/$only.gds
     quit -noprompt
 }
+build_core
+load core
+gds write $out_dir/core.gds
+quit -noprompt

@@ -21,12 +21,4 @@ xslice9 vh tap9 cmpn t9 t9_b vdd vss cmp_n
 * LADDER TAPS 6 TO 9
 xtaps tap6 tap7 tap8 tap9 vss ladder_mid
 
-* ESTIMATED WIRE LOADS
-* Dropped once the core is drawn and extracted.
-xwire_vh vh vss cparasitic c=30f
-xwire_trk trk vss cparasitic c=10f
-xwire_trk_b trk_b vss cparasitic c=10f
-xwire_cmpn cmpn vss cparasitic c=15f
-xwire_cmpp cmpp vss cparasitic c=15f
-
 .ends core
