@@ -24,33 +24,39 @@ set res_gap 200
 set cap_gap 240
 
 # SLICE PLACEMENT
-# Rows run bottom to top. The preamplifier pair is ABBA between dummies, the loads ABBA,
-# and each latch is mirrored about its tail.
+# Rows run bottom to top and end at the risers, so the preamplifier sits nearest them. The
+# preamplifier pair is ABBA between dummies, the loads ABBA, and each latch is mirrored
+# about its tail.
 set plan(cmp_p) {
-    {res  vss {RL1.0 RL2.0 RL2.1 RL1.1 | RB.*}}
-    {nmos vss {MR3 MR1 M5 M6 MR2 MR4 | MIN_oa MBN1 MQN1 MQN2 MBN2 MIN_ob}}
-    {pmos vdd {DUMMY MP1.0 MP2.0 MP2.1 MP1.1 DUMMY | MB MP0 | M3 M1 MT M2 M4 | MIP_oa MBP1 MBP2 MQP2 MQP1 MIP_ob}}
+    {res  vss {RB.* | RL1.0 RL2.0 RL2.1 RL1.1}}
+    {nmos vss {MIN_oa MBN1 MQN1 MQN2 MBN2 MIN_ob | MR3 MR1 M5 M6 MR2 MR4}}
+    {pmos vdd {MIP_oa MBP1 MBP2 MQP2 MQP1 MIP_ob | M3 M1 MT M2 M4 | MB MP0 | DUMMY MP1.0 MP2.0 MP2.1 MP1.1 DUMMY}}
 }
 set plan(cmp_n) {
-    {res  vss {RL1.0 RL2.0 RL2.1 RL1.1 | RB.*}}
-    {nmos vss {DUMMY MN1.0 MN2.0 MN2.1 MN1.1 DUMMY | MB MN0 | M3 M1 MT M2 M4 | MIN_oa MBN1 MBN2 MQN2 MQN1 MIN_ob}}
-    {pmos vdd {MR3 MR1 M5 M6 MR2 MR4 | MIP_oa MBP1 MQP1 MQP2 MBP2 MIP_ob}}
+    {res  vss {RB.* | RL1.0 RL2.0 RL2.1 RL1.1}}
+    {nmos vss {MIN_oa MBN1 MBN2 MQN2 MQN1 MIN_ob | M3 M1 MT M2 M4 | MB MN0 | DUMMY MN1.0 MN2.0 MN2.1 MN1.1 DUMMY}}
+    {pmos vdd {MIP_oa MBP1 MQP1 MQP2 MBP2 MIP_ob | MR3 MR1 M5 M6 MR2 MR4}}
 }
+set right_justified {th cmp_p cmp_n}
 set split(cmp_p) {MP1 MP2}
 set split(cmp_n) {MN1 MN2}
 set ports(cmp_p) {inp top inn top vss both vdd bottom clkb bottom q bottom qb bottom}
 set ports(cmp_n) {inp top inn top vss both vdd bottom clk bottom q bottom qb bottom}
 
 # TRACK-AND-HOLD PLACEMENT
-# The boosted-well PMOS share one well tied to top. Ch is four quarters because one cap_cmim
+# The boost devices sit at the rows' right ends, next to the risers, and the tracks and risers
+# are spread to twice the pitch: a few fF more on pgate or gate let Mpoff conduct in track and
+# drain Cb. For the same reason Cb is the cap nearest the rows. The boosted-well PMOS share one
+# well tied to top. Ch is four quarters because one cap_cmim
 # stops at 30 um a side.
 set plan(th) {
-    {nmos vss {Msw | Mbot Mpon Mpong | Mdis Mcas Moff}}
-    {pmos top {Mchg Mpass Mpoff}}
+    {nmos vss {Msw | Mdis Mcas Moff | Mbot Mpong Mpon}}
+    {pmos top {Mchg Mpoff Mpass}}
 }
+set spread(th) 2               ;# pgate and gate are small nodes next to the boosted top
 set split(th) {}
 set ports(th) {vin bottom vh top trk bottom trk_b bottom vdd bottom vss both}
-set caps(th) {{XCh 4} XCb XCped}
+set caps(th) {XCb {XCh 4} XCped}
 
 # LADDER TAPS 6 TO 9
 set plan(ladder_mid) {
@@ -285,9 +291,15 @@ proc part_pins {part info ox oy} {
         incr k
     }
     set columns [lsort -real -index 0 $columns]
+    set y [expr {$oy + $label_y - [gate_drop $w]}]
     for {set k 0} {$k < $nf} {incr k} {
-        set x [expr {([lindex [lindex $columns $k] 0] + [lindex [lindex $columns [expr {$k + 1}]] 0]) / 2}]
-        lappend pins [list $gate [expr {$ox + $x}] [expr {$oy + $label_y - [gate_drop $w]}] down gate $l]
+        set x [expr {$ox + ([lindex [lindex $columns $k] 0] + [lindex [lindex $columns [expr {$k + 1}]] 0]) / 2}]
+        if {$k < $nf - 1} {
+            set next [expr {$ox + ([lindex [lindex $columns [expr {$k + 1}]] 0] + [lindex [lindex $columns [expr {$k + 2}]] 0]) / 2}]
+            lappend pins [list $gate $x $y none bar $l $next]
+        } else {
+            lappend pins [list $gate $x $y down gate $l]
+        }
     }
     return $pins
 }
@@ -328,9 +340,16 @@ proc tap_strip {kind x1 x2 y} {
 }
 
 # Gate contacts are our own: the kit's sit too near the drain and source metal1 on narrow
-# fingers and too near their metal2 on long ones. Each finger's poly is carried down to a
-# contact 0.25 um below the channel. On a narrow finger the drain and source metal1 also grow
+# fingers and too near their metal2 on long ones. Each finger's poly is carried down 0.25 um
+# below the channel. On a narrow finger the drain and source metal1 also grow
 # upward to the minimum area.
+# Fingers of one device share a poly bar under the channel and one contact at the last finger.
+proc gate_bar {x y length next} {
+    set half [expr {round($length * 100)}]
+    paint_box poly [expr {$x - $half}] [expr {$y + 70}] [expr {$x + $half}] $y
+    paint_box poly $x [expr {$y - 30}] $next [expr {$y + 30}]
+}
+
 proc gate_contact {x y length} {
     set half [expr {round($length * 100)}]
     paint_box poly [expr {$x - $half}] [expr {$y + 70}] [expr {$x + $half}] $y
@@ -341,20 +360,32 @@ proc gate_contact {x y length} {
     paint_box via1 [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
 }
 
-# Tracks and risers of the comparator inputs sit at one end and the clocks at the other,
-# with the supplies between them.
+# Tracks and risers follow each cell's order below, the first nearest the devices, and the rest
+# come after them. In a slice the held input comes first, then vss, the tap input, vdd and the
+# clock last, so the clock lies farthest from both inputs. In th the boost loop's small nodes
+# come first, which keeps their stubs and tracks short. The quiet nets also get an empty slot
+# on each side.
+set order(cmp_p) {inp vss inn vdd * clkb}
+set order(cmp_n) {inp vss inn vdd * clk}
+set order(th) {gate pgate top bot vh *}
+set order(ladder_mid) {*}
+set quiet_nets(cmp_p) {inp inn clkb}
+set quiet_nets(cmp_n) {inp inn clk}
+set quiet_nets(th) {gate pgate}
+set quiet_nets(ladder_mid) {}
+
 proc by_shield {a b} {
     return [expr {[shield_rank $a] - [shield_rank $b]}]
 }
 
 proc shield_rank {net} {
-    switch -- $net {
-        inn - inp { return 0 }
-        vss - vdd { return 1 }
-        clk - clkb { return 3 }
-    }
-    return 2
+    set list $::order($::current_cell)
+    set rank [lsearch -exact $list $net]
+    if {$rank < 0} { set rank [lsearch -exact $list *] }
+    return $rank
 }
+
+proc quiet {net} { return [expr {$net in $::quiet_nets($::current_cell)}] }
 
 # CELL BUILD
 # Each row is placed bottom-aligned over its tap strip. Pins leave on metal2 stubs: drains,
@@ -363,7 +394,9 @@ proc shield_rank {net} {
 # for pins coming up, so no two stubs ever cross. Nets that use more than one half, or leave
 # the cell, meet on a metal4 riser right of the rows.
 proc build_cell {cell} {
-    global plan ports caps wire pitch stub mos_gap res_gap cap_gap
+    global plan ports caps wire stub mos_gap res_gap cap_gap spread
+    set pitch [expr {$::pitch * ([info exists spread($cell)] ? $spread($cell) : 1)}]
+    set ::current_cell $cell
     set devices [read_leaf $cell]
     set rows $plan($cell)
     set row_count [llength $rows]
@@ -389,10 +422,24 @@ proc build_cell {cell} {
         }
         set row_x1 [expr {max($row_x1, $x)}]
         lappend placed $list
+        lappend row_ends $x
+    }
+
+    # right-justified rows bring every row's end devices next to the risers
+    if {$cell in $::right_justified} {
+        set shifted {}
+        foreach list $placed end $row_ends {
+            set moved {}
+            foreach entry $list {
+                lset entry 2 [expr {[lindex $entry 2] + $row_x1 - $end}]
+                lappend moved $entry
+            }
+            lappend shifted $moved
+        }
+        set placed $shifted
     }
 
     # pins in x, relative y; nets per channel half
-    set tap_x [expr {100}]
     set halves [dict create]
     set row_geometry {}
     for {set r 0} {$r < $row_count} {incr r} {
@@ -409,11 +456,14 @@ proc build_cell {cell} {
         }
         set tap_gap [expr {$kind eq "res" ? 200 : 80}]
         set strip_y [expr {-64 - $tap_gap}]
-        lappend pins [list $bulk $tap_x [expr {$strip_y + 32}] down]
+        set first [lindex [lindex $placed $r] 0]
+        set strip_x [expr {[lindex $first 2] + [lindex [dict get [lindex $first 1] bbox] 0] - 200}]
+        lappend pins [list $bulk [expr {$strip_x + 100}] [expr {$strip_y + 32}] down]
         lappend row_geometry [dict create kind $kind bulk $bulk top $top bottom [expr {$strip_y}] \
-            strip $strip_y pins $pins]
+            strip $strip_y strip_x $strip_x pins $pins]
         foreach pin $pins {
             lassign $pin net x y dir
+            if {$dir eq "none"} continue
             set key [expr {$dir eq "up" ? "[expr {$r + 1}] b" : "$r a"}]
             dict lappend halves $key $net
         }
@@ -429,9 +479,13 @@ proc build_cell {cell} {
         foreach side {b a} {
             set nets {}
             if {[dict exists $halves "$c $side"]} { set nets [lsort -command by_shield [lsort -unique [dict get $halves "$c $side"]]] }
+            if {$side eq "a"} { set nets [lreverse $nets] }
+            set last ""
             foreach net $nets {
+                if {$last ne "" && ([quiet $net] || [quiet $last])} { set y [expr {$y + $pitch}] }
                 dict set track_y "$c $side $net" [expr {$y + $wire / 2}]
                 set y [expr {$y + $pitch}]
+                set last $net
             }
             if {$side eq "b" && [llength $nets]} { set y [expr {$y + $pitch}] }
         }
@@ -468,9 +522,12 @@ proc build_cell {cell} {
     }
     set riser_x [dict create]
     set x [expr {$row_x1 + 300}]
+    set last ""
     foreach net $riser_nets {
+        if {$last ne "" && ([quiet $net] || [quiet $last])} { incr x $pitch }
         dict set riser_x $net $x
         incr x $pitch
+        set last $net
     }
     set risers_end $x
 
@@ -488,15 +545,21 @@ proc build_cell {cell} {
         }
         set kind [dict get $geometry kind]
         set strip [expr {$base + [dict get $geometry strip]}]
-        tap_strip [expr {$kind eq "pmos" ? "n" : "p"}] 0 $row_x1 $strip
+        set strip_x [dict get $geometry strip_x]
+        set tap_x [expr {$strip_x + 100}]
+        tap_strip [expr {$kind eq "pmos" ? "n" : "p"}] $strip_x $row_x1 $strip
         paint_box metal2 [expr {$tap_x - 20}] [expr {$strip + 2}] [expr {$tap_x + 20}] [expr {$strip + 62}]
         paint_box via1 [expr {$tap_x - 20}] [expr {$strip + 12}] [expr {$tap_x + 20}] [expr {$strip + 52}]
         if {$kind eq "pmos"} {
-            paint_box nwell -80 [expr {$strip - 80}] [expr {$row_x1 + 80}] [expr {$base + [dict get $geometry top]}]
+            paint_box nwell [expr {$strip_x - 80}] [expr {$strip - 80}] [expr {$row_x1 + 80}] [expr {$base + [dict get $geometry top]}]
         }
         foreach pin [dict get $geometry pins] {
-            lassign $pin net x y dir special length
+            lassign $pin net x y dir special length next
             set y [expr {$y + $base}]
+            if {$special eq "bar"} {
+                gate_bar $x $y $length $next
+                continue
+            }
             if {$special eq "gate"} { gate_contact $x $y $length }
             if {$special eq "grow"} { paint_box metal1 [expr {$x - 30}] [expr {$y - 20}] [expr {$x + 30}] [expr {$y + 70}] }
             set key [expr {$dir eq "up" ? "[expr {$r + 1}] b $net" : "$r a $net"}]
@@ -603,7 +666,9 @@ proc build_cell {cell} {
 # CORE
 # One row of cells: th, slices 6 to 9 on one pitch, then the ladder section. Metal5 buses run
 # above the row (vh and the taps, with vss between them) and below it (supplies and clocks),
-# so the tap wires and the clock wires lie on opposite sides of the slices.
+# so the tap wires and the clock wires lie on opposite sides of the slices. The vh trunk is
+# 0.4 um wide with an empty slot on each side, to keep its load near the estimate that the
+# schematic benches carry.
 set instances {
     th         th         {vin vin vh vh trk trk trk_b trk_b vdd vdd vss vss}
     slice6     cmp_p      {inp vh inn tap6 clkb cmpp q t6 vdd vdd vss vss}
@@ -612,7 +677,7 @@ set instances {
     slice9     cmp_n      {inp vh inn tap9 clk cmpn q t9 vdd vdd vss vss}
     taps       ladder_mid {tap6 tap6 tap7 tap7 tap8 tap8 tap9 tap9 vss vss}
 }
-set buses_top {vss_top vh vss_shield tap6 tap7 tap8 tap9}
+set buses_top {vss_top - vh - vss_shield tap6 tap7 tap8 tap9}
 set buses_bottom {vss vdd clocks}
 set bus_pitch 320
 set bus_width 200
@@ -645,7 +710,7 @@ proc build_core {} {
     set bus_y [dict create]
     set y [expr {$y_cells + $height + 600}]
     foreach bus $buses_top {
-        dict set bus_y $bus $y
+        if {$bus ne "-"} { dict set bus_y $bus $y }
         incr y $bus_pitch
     }
     set core_top [expr {$y + 200}]
@@ -709,7 +774,7 @@ proc build_core {} {
     # buses; the shared clock line is cut between cmpp and cmpn
     dict for {bus xs} $bus_x {
         set y [dict get $bus_y $bus]
-        set h [expr {$bus_width / 2}]
+        set h [expr {$bus eq "vh" ? 40 : $bus_width / 2}]
         if {$bus eq "clocks"} {
             foreach net {cmpp cmpn} {
                 set own {}
