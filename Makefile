@@ -9,9 +9,9 @@ CORNER   ?= tt
 export PDK := ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists encoder layout test unit signoff ramp clean
+.PHONY: all netlists encoder layout figure test unit signoff ramp clean
 
-all: netlists encoder
+all: netlists encoder layout
 
 # LEAF CELL NETLISTS
 netlists: $(NETLISTS)
@@ -23,7 +23,8 @@ build/netlist/%.spice: xschem/%.sch $(XSCHEMRC)
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
 
 # CORE LAYOUT
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
 layout: build/layout/core.gds
 
@@ -33,6 +34,9 @@ build/layout/core.gds: layout/core.tcl layout/extblock.py build/netlist/th.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
 	@grep -q "Generating output for cell core" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
+
+figure: build/layout/core.gds
+	$(PYTHON_EXE) doc/core_layout.py $< doc/core_layout.png
 
 # ENCODER: COSIMULATION AND KIT CELLS
 include mk/encoder.mk

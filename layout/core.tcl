@@ -8,15 +8,13 @@ set out_dir build/layout
 file mkdir $out_dir/devices
 addpath $out_dir/devices
 
-# Sizes come from the leaf netlists at run time, so a resized leaf needs only a rebuild.
-# The tables below fix placement by device name; NAME.K is finger or segment K of a split device.
+# Sizes come from the leaf netlists at run time, so a resized leaf needs only a rebuild. The
+# tables below fix placement by device name, and NAME.K is half K of a device split in two.
 
 # GRID AND RULES (internal units of 5 nm)
-set nm5 200                    ;# internal units per um
 set wire 60                    ;# M3 track and M4 riser width
 set pitch 120                  ;# track and riser pitch
 set stub 40                    ;# M2 stub width, equal to the kit's contact columns
-set cut 40                     ;# via1 to via4 size
 set segment_max 20.0           ;# longest rppd segment (um)
 set finger_max 4.0             ;# widest MOS finger (um)
 set mos_gap 120
@@ -47,8 +45,7 @@ set ports(cmp_n) {inp top inn top vss both vdd bottom clk bottom q bottom qb bot
 # The boost devices sit at the rows' right ends, next to the risers, and the tracks and risers
 # are spread to twice the pitch: a few fF more on pgate or gate let Mpoff conduct in track and
 # drain Cb. For the same reason Cb is the cap nearest the rows. The boosted-well PMOS share one
-# well tied to top. Ch is four quarters because one cap_cmim
-# stops at 30 um a side.
+# well tied to top. Ch is four quarters because one cap_cmim stops at 30 um a side.
 set plan(th) {
     {nmos vss {Msw | Mdis Mcas Moff | Mbot Mpong Mpon}}
     {pmos top {Mchg Mpoff Mpass}}
@@ -172,11 +169,11 @@ proc merge_boxes {boxes} {
 }
 
 # ITEM EXPANSION
-# A row item becomes one or more placed parts: {kind def-info pins-proc data}.
+# A row item becomes one or more parts {kind model w l nf nodes}. A MOS wider than finger_max
+# is folded into fingers on the 10 nm grid.
 proc expand_items {cell devices kind bulk items} {
     global split segment_max finger_max
     set parts {}
-    set dummy_count 0
     foreach item $items {
         if {$item eq "|"} {
             lappend parts gap
@@ -188,7 +185,6 @@ proc expand_items {cell devices kind bulk items} {
             set finger [expr {[dict get $info w] / [dict get $info ng]}]
             lappend parts [list mos [dict get $info model] [grid $finger] [dict get $info l] 1 \
                 [list $bulk $bulk $bulk $bulk]]
-            incr dummy_count
             continue
         }
         if {[regexp {^(\w+)\.\*$} $item -> name]} {
@@ -278,19 +274,15 @@ proc part_pins {part info ox oy} {
     set first [lsearch -inline -glob [dict keys $labels] D*]
     set label_y [lindex [dict get $labels $first] 1]
     set columns {}
-    set gates {}
-    foreach via $vias {
-        lassign [box_centre $via] x y
-        if {[lindex $via 3] < $label_y - 20} { lappend gates [list $x $y] } else { lappend columns [list $x $y] }
-    }
+    foreach via $vias { lappend columns [box_centre $via] }
+    set columns [lsort -real -index 0 $columns]
     set k 0
-    foreach column [lsort -real -index 0 $columns] {
+    foreach column $columns {
         lassign $column x y
         set net [expr {$k % 2 ? $source : $drain}]
         lappend pins [list $net [expr {$ox + $x}] [expr {$oy + $y}] up [expr {[narrow $w] ? "grow" : ""}]]
         incr k
     }
-    set columns [lsort -real -index 0 $columns]
     set y [expr {$oy + $label_y - [gate_drop $w]}]
     for {set k 0} {$k < $nf} {incr k} {
         set x [expr {$ox + ([lindex [lindex $columns $k] 0] + [lindex [lindex $columns [expr {$k + 1}]] 0]) / 2}]
@@ -340,10 +332,10 @@ proc tap_strip {kind x1 x2 y} {
 }
 
 # Gate contacts are our own: the kit's sit too near the drain and source metal1 on narrow
-# fingers and too near their metal2 on long ones. Each finger's poly is carried down 0.25 um
-# below the channel. On a narrow finger the drain and source metal1 also grow
-# upward to the minimum area.
-# Fingers of one device share a poly bar under the channel and one contact at the last finger.
+# fingers and too near their metal2 on long ones. Each finger's poly is carried 0.25 um below
+# the channel, where a poly bar joins the fingers of one device to a single contact at the
+# last finger. On a narrow finger the drain and source metal1 also grow upward to the
+# minimum area.
 proc gate_bar {x y length next} {
     set half [expr {round($length * 100)}]
     paint_box poly [expr {$x - $half}] [expr {$y + 70}] [expr {$x + $half}] $y
@@ -400,6 +392,18 @@ proc build_cell {cell} {
     set devices [read_leaf $cell]
     set rows $plan($cell)
     set row_count [llength $rows]
+
+    # every device of the leaf must be placed
+    set named {}
+    foreach row $rows {
+        foreach item [lindex $row 2] { lappend named [lindex [split $item .] 0] }
+    }
+    if {[info exists caps($cell)]} {
+        foreach entry $caps($cell) { lappend named [string range [lindex $entry 0] 1 end] }
+    }
+    foreach name [dict keys $devices] {
+        if {$name ni $named} { error "$cell: $name is in the netlist but in no row of the plan" }
+    }
 
     # expand rows and place parts in x
     set placed {}
@@ -667,8 +671,7 @@ proc build_cell {cell} {
 # One row of cells: th, slices 6 to 9 on one pitch, then the ladder section. Metal5 buses run
 # above the row (vh and the taps, with vss between them) and below it (supplies and clocks),
 # so the tap wires and the clock wires lie on opposite sides of the slices. The vh trunk is
-# 0.4 um wide with an empty slot on each side, to keep its load near the estimate that the
-# schematic benches carry.
+# 0.4 um wide with an empty slot on each side, because every fF on vh slows the falling step.
 set instances {
     th         th         {vin vin vh vh trk trk trk_b trk_b vdd vdd vss vss}
     slice6     cmp_p      {inp vh inn tap6 clkb cmpp q t6 vdd vdd vss vss}

@@ -1,0 +1,36 @@
+# Core layout: boost loop and vh wiring
+
+## Cause
+
+The first drawn core gave 108.5 mV of settling error at ss_cold and 54.4 mV at ss_hot
+(`core_settle`, extracted), against 9.3 mV for the same bench on the schematic at ss_cold. The
+voltage across Cb fell from 0.95 V to 0.74 V during track (hand run of the extracted deck at
+ss_cold), so the switch gate reached only 1.60 V instead of 1.87 V.
+
+- Every pin left on a stub to a track in channel order and met its net on a riser at the far end
+  of the rows. The boost devices sat away from the risers and Cb sat above the four quarters of
+  Ch, so the boost loop's small nodes picked up 26 fF on gate, 20 fF on pgate and about 30 fF
+  each on top and bot. Dropping the parasitic capacitors of th's inner nets from that deck
+  brought the error back to 16.6 mV, and dropping only those of gate or of pgate brought it to
+  20.6 mV or 22.6 mV. This fits the ratio fight between Mpon and Mpoff that the note on the
+  falling step describes: a slow pgate turns Mpass on late, and Mpoff can then bleed Cb into
+  bot during track. We did not probe the device currents.
+- vh carried 218 fF of wiring: a 1 um metal5 trunk between two vss buses, and in each slice its
+  track and riser ran next to the tap input's (16 fF from vh to each tap) and to vdd.
+
+## Fix
+
+- Rows end at the risers, with the boost devices and each slice's preamplifier pair at that
+  end, and Cb is the cap nearest the th rows.
+- Each channel half orders its tracks so that the sensitive nets lie nearest their pins
+  (gate, pgate, top, bot and vh in th, the held input in a slice), and risers follow the same
+  order. Tracks and risers in th are at twice the pitch, and gate, pgate, both comparator inputs
+  and the clocks get an empty slot on each side.
+- The fingers of one device share one gate contact through a poly bar.
+- The vh trunk is 0.4 um wide with an empty slot on each side, and the th n-well and tap strips
+  cover only the devices.
+
+This brought gate to 10.6 fF, pgate to 9.3 fF and vh to 86 fF, with under 0.7 fF from vh to each tap. The
+error is now 16.2 mV at ss_cold and 16.5 mV at ss_hot (`core_settle`, extracted, all five
+corners in the core's sign-off run). The boost loop stays sensitive to a few fF on pgate or
+gate, so any later redraw of th must be checked at the slow corners on the extracted netlist.
