@@ -45,7 +45,8 @@ set ports(cmp_n) {inp top inn top vss both vdd bottom clk bottom q bottom qb bot
 # The boost devices sit at the rows' right ends, next to the risers, and the tracks and risers
 # are spread to twice the pitch: a few fF more on pgate or gate let Mpoff conduct in track and
 # drain Cb. For the same reason Cb is the cap nearest the rows. The boosted-well PMOS share one
-# well tied to top. Ch is four quarters because one cap_cmim stops at 30 um a side.
+# well tied to top. Ch is two caps of 30 um by 16.54 um (0.02 % above its area), because one
+# cap_cmim stops at 30 um a side.
 set plan(th) {
     {nmos vss {Msw | Mdis Mcas Moff | Mbot Mpong Mpon}}
     {pmos top {Mchg Mpoff Mpass}}
@@ -53,15 +54,16 @@ set plan(th) {
 set spread(th) 2               ;# pgate and gate are small nodes next to the boosted top
 set split(th) {}
 set ports(th) {vin bottom vh top trk bottom trk_b bottom vdd bottom vss both}
-set caps(th) {XCb {XCh 4} XCped}
+set caps(th) {XCb {XCh 2 30} XCped}
 
 # LADDER TAPS 6 TO 9
+# The decoupling caps keep their area at 30 um wide, so the column stays below the slices.
 set plan(ladder_mid) {
     {res vss {R7 R8 R9}}
 }
 set split(ladder_mid) {}
 set ports(ladder_mid) {tap6 top tap7 top tap8 top tap9 top vss top}
-set caps(ladder_mid) {XC6 XC7 XC8 XC9}
+set caps(ladder_mid) {{XC6 1 30} {XC7 1 30} {XC8 1 30} {XC9 1 30}}
 
 # NETLIST READING
 proc to_um {text} {
@@ -599,15 +601,15 @@ proc build_cell {cell} {
     set cap_right $cap_x
     if {[info exists caps($cell)]} {
         foreach entry $caps($cell) {
-            lassign $entry instance count
+            lassign $entry instance count width
             if {$count eq ""} { set count 1 }
             set info [dict get $devices [string range $instance 1 end]]
             lassign [dict get $info nodes] top bottom
             set w [dict get $info w]
             set l [dict get $info l]
-            if {$count == 4} {
-                set w [grid [expr {$w / 2}]]
-                set l [grid [expr {$l / 2}]]
+            if {$width ne ""} {
+                set l [expr {round($w * $l / $count / $width * 100) / 100.0}]
+                set w $width
             }
             for {set k 0} {$k < $count} {incr k} {
                 set def [device_def cap_cmim w $w l $l]

@@ -27,10 +27,12 @@ ss_cold), so the switch gate reached only 1.60 V instead of 1.87 V.
   order. Tracks and risers in th are at twice the pitch, and gate, pgate, both comparator inputs
   and the clocks get an empty slot on each side.
 - The fingers of one device share one gate contact through a poly bar.
-- The vh trunk is 0.4 um wide with an empty slot on each side, and the th n-well and tap strips
+- The vh trunk is 0.4 um wide with an empty slot on each side, and the n-wells and tap strips
   cover only the devices.
+- Ch is two caps of 30 um by 16.54 um instead of four quarters, and the ladder section's
+  decoupling caps are 30 um by 10.8 um, which shortens the cap columns and the risers beside them.
 
-This brought gate to 10.6 fF, pgate to 9.3 fF and vh to 86 fF, with under 0.7 fF from vh to each tap. The
-error is now 16.2 mV at ss_cold and 16.5 mV at ss_hot (`core_settle`, extracted, all five
-corners in the core's sign-off run). The boost loop stays sensitive to a few fF on pgate or
+This brought gate to 10.6 fF, pgate to 9.3 fF and vh to 70 fF, with under 0.7 fF from vh to each
+tap. The error is now 15.6 mV at ss_cold and 15.9 mV at ss_hot (`core_settle`, extracted, all
+five corners in the core's sign-off run). The boost loop stays sensitive to a few fF on pgate or
 gate, so any later redraw of th must be checked at the slow corners on the extracted netlist.
