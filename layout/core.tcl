@@ -225,8 +225,10 @@ proc expand_items {cell devices kind bulk items} {
         }
         if {$index eq ""} {
             lappend parts [list mos $model $finger [dict get $info l] $ng [dict get $info nodes]]
+        } elseif {$ng % 2} {
+            error "$cell: $name has an odd finger count ($ng) and cannot be split in two"
         } else {
-            lappend parts [list mos $model $finger [dict get $info l] 1 [dict get $info nodes]]
+            lappend parts [list mos $model $finger [dict get $info l] [expr {$ng / 2}] [dict get $info nodes]]
         }
     }
     return $parts
