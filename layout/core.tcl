@@ -43,10 +43,10 @@ set ports(cmp_n) {inp top inn top vss both vdd bottom clk bottom q bottom qb bot
 
 # TRACK-AND-HOLD PLACEMENT
 # The boost devices sit at the rows' right ends, next to the risers, and the tracks and risers
-# are spread to twice the pitch: a few fF more on pgate or gate let Mpoff conduct in track and
-# drain Cb. For the same reason Cb is the cap nearest the rows. The boosted-well PMOS share one
-# well tied to top. Ch is two caps of 30 um by 16.54 um (0.02 % above its area), because one
-# cap_cmim stops at 30 um a side.
+# are spread to twice the pitch, because a few fF more on pgate or gate slow the boost at the
+# start of track. For the same reason Cb is the cap nearest the rows. The boosted-well PMOS
+# share one well tied to top. Ch is two caps of 30 um by 16.54 um (0.02 % above its area),
+# because one cap_cmim stops at 30 um a side.
 set plan(th) {
     {nmos vss {Msw | Mdis Mcas Moff | Mbot Mpong Mpon}}
     {pmos top {Mchg Mpoff Mpass}}
@@ -150,7 +150,7 @@ proc device_def {model args} {
     return $made($key)
 }
 
-# Touching boxes joined into their bounding boxes: the kit's via1 areas, one per terminal.
+# Touching boxes joined into their bounding boxes, which gives one via1 area per kit terminal.
 proc merge_boxes {boxes} {
     set groups {}
     foreach b $boxes {
@@ -234,7 +234,7 @@ proc expand_items {cell devices kind bulk items} {
     return $parts
 }
 
-# Segment K of COUNT: even segments run top to bottom, odd ones back up.
+# Segment K of COUNT. Even segments run top to bottom and odd ones back up.
 proc resistor_part {name info count k} {
     lassign [dict get $info nodes] first last body
     set nodes [list $first]
@@ -260,7 +260,7 @@ proc part_def {part} {
     return [device_def rppd w $w l $l bar 0 guard 0]
 }
 
-# Pins of a part placed with its def origin at (ox, oy): {net x y dir special}. Terminals are
+# Pins {net x y dir special} of a part placed with its def origin at (ox, oy). Terminals are
 # the kit's via1 areas (resistor ends, source and drain columns) and our own gate contacts.
 proc part_pins {part info ox oy} {
     lassign $part kind model w l nf nodes
@@ -326,7 +326,8 @@ proc via_at {layer below above x y {size 40} {pad 60}} {
     paint_box $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# Tap strip of LENGTH at (x, y): diffusion 0.32 um high, contacts along it, metal1 over them.
+# Tap strip from x1 to x2 at y, with diffusion 0.32 um high, contacts along it and metal1
+# over them.
 proc tap_strip {kind x1 x2 y} {
     set diff [expr {$kind eq "n" ? "nsubdiff" : "psubdiff"}]
     set cont [expr {$kind eq "n" ? "nsubdiffcont" : "psubdiffcont"}]
@@ -335,7 +336,7 @@ proc tap_strip {kind x1 x2 y} {
     paint_box $cont [expr {$x1 + 16}] [expr {$y + 16}] [expr {$x2 - 16}] [expr {$y + 48}]
 }
 
-# Gate contacts are our own: the kit's sit too near the drain and source metal1 on narrow
+# Gate contacts are our own, since the kit's sit too near the drain and source metal1 on narrow
 # fingers and too near their metal2 on long ones. Each finger's poly is carried 0.25 um below
 # the channel, where a poly bar joins the fingers of one device to a single contact at the
 # last finger. On a narrow finger the drain and source metal1 also grow upward to the
@@ -384,8 +385,8 @@ proc shield_rank {net} {
 proc quiet {net} { return [expr {$net in $::quiet_nets($::current_cell)}] }
 
 # CELL BUILD
-# Each row is placed bottom-aligned over its tap strip. Pins leave on metal2 stubs: drains,
-# sources and resistor tops upward, gates, resistor bottoms and taps downward. Each channel
+# Each row is placed bottom-aligned over its tap strip. Pins leave on metal2 stubs, drains,
+# sources and resistor tops upward and gates, resistor bottoms and taps downward. Each channel
 # between rows holds metal3 tracks, the upper half for pins coming down and the lower half
 # for pins coming up, so no two stubs ever cross. Nets that use more than one half, or leave
 # the cell, meet on a metal4 riser right of the rows.
@@ -447,7 +448,7 @@ proc build_cell {cell} {
         set placed $shifted
     }
 
-    # pins in x, relative y; nets per channel half
+    # pins and the nets of each channel half
     set halves [dict create]
     set row_geometry {}
     for {set r 0} {$r < $row_count} {incr r} {
@@ -629,7 +630,7 @@ proc build_cell {cell} {
                 paint_box metal5 [expr {[dict get $riser_x $bottom] - 30}] $sy $px1 [expr {$sy + 200}]
                 via_at via4 metal4 metal5 [dict get $riser_x $bottom] [expr {$sy + 100}] 40 60
                 dict lappend riser_span $bottom [expr {$sy + 100}]
-                # top plate strap: topmetal1 off the plate to a topvia1 clear of the MIM
+                # top plate strap through topmetal1 to a topvia1 clear of the MIM
                 set ty [expr {$py2 - 160 - 200}]
                 set vx [expr {$px1 - 500}]
                 paint_box metal6 [expr {$vx - 180}] [expr {$ty - 200}] [expr {$px1 + 400}] [expr {$ty + 200}]
@@ -644,7 +645,7 @@ proc build_cell {cell} {
     }
     set cell_top [expr {max($cell_top, $y)}]
 
-    # risers; ports reach the cell's edges
+    # risers, with ports reaching the cell's edges
     load $cell
     foreach net $riser_nets {
         set x [dict get $riser_x $net]
@@ -672,10 +673,11 @@ proc build_cell {cell} {
 }
 
 # CORE
-# One row of cells: th, slices 6 to 9 on one pitch, then the ladder section. Metal5 buses run
-# above the row (vh and the taps, with vss between them) and below it (supplies and clocks),
-# so the tap wires and the clock wires lie on opposite sides of the slices. The vh trunk is
-# 0.4 um wide with an empty slot on each side, because every fF on vh slows the falling step.
+# The cells stand in one row with th first, slices 6 to 9 on one pitch and the ladder section
+# last. Metal5 buses run above the row (vh and the taps, with vss between them) and below it
+# (supplies and clocks), so the tap wires and the clock wires lie on opposite sides of the
+# slices. The vh trunk is 0.4 um wide with an empty slot on each side, because every fF on vh
+# slows the falling step.
 set instances {
     th         th         {vin vin vh vh trk trk trk_b trk_b vdd vdd vss vss}
     slice6     cmp_p      {inp vh inn tap6 clkb cmpp q t6 vdd vdd vss vss}
@@ -778,7 +780,7 @@ proc build_core {} {
         paint_box metal4 [expr {$rx - 30}] $from [expr {$rx + 30}] $far
     }
 
-    # buses; the shared clock line is cut between cmpp and cmpn
+    # buses, with the shared clock line cut between cmpp and cmpn
     dict for {bus xs} $bus_x {
         set y [dict get $bus_y $bus]
         set h [expr {$bus eq "vh" ? 40 : $bus_width / 2}]
