@@ -360,11 +360,11 @@ proc gate_contact {x y length} {
 # Tracks and risers follow each cell's order below, the first nearest the devices, and the rest
 # come after them. In a slice the held input comes first, then vss, the tap input, vdd and the
 # clock last, so the clock lies farthest from both inputs. In th the boost loop's small nodes
-# come first, which keeps their stubs and tracks short. The quiet nets also get an empty slot
+# and vh come first, which keeps their stubs and tracks short. The quiet nets also get an empty slot
 # on each side.
 set order(cmp_p) {inp vss inn vdd * clkb}
 set order(cmp_n) {inp vss inn vdd * clk}
-set order(th) {gate pgate top bot vh *}
+set order(th) {gate pgate vh vin top bot *}
 set order(ladder_mid) {*}
 set quiet_nets(cmp_p) {inp inn clkb}
 set quiet_nets(cmp_n) {inp inn clk}

@@ -22,8 +22,8 @@ ss_cold), so the switch gate reached only 1.60 V instead of 1.87 V.
 
 - Rows end at the risers, with the boost devices and each slice's preamplifier pair at that
   end, and Cb is the cap nearest the th rows.
-- Each channel half orders its tracks so that the sensitive nets lie nearest their pins
-  (gate, pgate, top, bot and vh in th, the held input in a slice), and risers follow the same
+- Each channel half orders its tracks so that the sensitive nets lie nearest their pins (gate,
+  pgate, vh, vin, top and bot in th, the held input in a slice), and risers follow the same
   order. Tracks and risers in th are at twice the pitch, and gate, pgate, both comparator inputs
   and the clocks get an empty slot on each side.
 - The fingers of one device share one gate contact through a poly bar.
@@ -33,6 +33,17 @@ ss_cold), so the switch gate reached only 1.60 V instead of 1.87 V.
   decoupling caps are 30 um by 10.8 um, which shortens the cap columns and the risers beside them.
 
 This brought gate to 10.6 fF, pgate to 9.3 fF and vh to 70 fF, with under 0.7 fF from vh to each
-tap. The error is now 15.6 mV at ss_cold and 15.9 mV at ss_hot (`core_settle`, extracted, all
-five corners in the core's sign-off run). The boost loop stays sensitive to a few fF on pgate or
-gate, so any later redraw of th must be checked at the slow corners on the extracted netlist.
+tap. The error is now 15.0 mV at ss_cold and 15.5 mV at ss_hot (`core_settle`, extracted, all
+five corners in the core's sign-off run). The boost loop stays sensitive to a few fF on pgate,
+gate, top or bot, so any later redraw of th must be checked at the slow corners on the extracted
+netlist.
+
+## Open
+
+The project's `th_settle`, with this core extracted, its eleven other slices from the schematic
+and its 60 fF for their share of the vh trunk, gives 8.2 mV at tt, 19.8 mV at ss_hot, 19.0 mV at
+ss_cold, 8.2 mV at ff_cold and 8.1 mV at ff_hot (one run per corner, no mismatch). The two slow
+corners miss the 18.75 mV limit. Dropping all parasitic capacitors of gate, pgate, top and bot
+was worth about 4.5 mV at ss_hot on the core's own bench, so the remaining margin has to come
+from the boost loop's sizing (Mpon against Mpoff, as the note on the falling step says) rather
+than from more wiring tweaks.
