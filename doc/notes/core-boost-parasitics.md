@@ -45,6 +45,7 @@ and its 60 fF for their share of the vh trunk, gives 8.2 mV at tt, 19.8 mV at ss
 ss_cold, 8.2 mV at ff_cold and 8.1 mV at ff_hot (one run per corner, no mismatch). The two slow
 corners miss the 18.75 mV limit. Dropping every parasitic capacitor of gate, pgate, top and bot
 from the core's own bench at ss_hot takes it from 15.5 mV to 10.7 mV (hand run of the extracted
-deck), and what is left of that wiring is mostly inside the kit's devices and on Cb's plates. The
-remaining margin therefore has to come from the boost loop's sizing (Mpon against Mpoff, as the
-note on the falling step says) rather than from more wiring changes.
+deck). The largest pieces left are bot to vss (12.6 fF, which includes Cb's bottom plate) and top
+to vss (7.3 fF, which includes the boosted n-well), so we expect the remaining margin to come from
+the boost loop's sizing (Mpon against Mpoff, as the note on the falling step says) rather than
+from more wiring changes.
