@@ -102,3 +102,67 @@ CI through ``signoff run signoff/dauflash.toml`` at all five corners unless the 
      - The core holds slices 6 to 9. cmp_decide measures 0.3375 and 0.525 V on slice 6,
        0.5625 V on slice 7, 0.6 V on slice 8 and 0.8625 V on slice 9.
      - ``cmp_decide`` on the core's slices.
+
+Review of the first transistor cut
+----------------------------------
+
+The first transistor cut was read against the specification and the plan, and D1 to D7 were
+found. Each row names the bench or the recorded run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - model_sndr is judged on single fixed-seed draws, and a slice at the 7.5 mV offset limit
+       leaves about one draw in five under 22.5 dB. Slices 1 and 15 weigh most.
+     - high
+     - Every slice is designed for an offset sigma of at most 5 mV at every corner. The rows stay
+       at 7.5 mV at tt.
+     - ``offset_p`` and ``offset_n`` with 30 samples at tt in CI, and the 30-sample runs at
+       ss_cold and ff_hot recorded in ``doc/offsets.md`` (``make offsets-corners``).
+   * - D2
+     - A preamplifier gain of 3 at the first cut's output time constant needs twice the tail
+       current, which puts the total power near the 2.4 mW limit.
+     - high
+     - Gain comes from the load at constant current, with a longer output time constant that is
+       the same for every slice. The latch pair sees less gate drive and the latch devices are
+       longer at constant area.
+     - ``offset_p``, ``offset_n``, ``power``, ``cmp_decide`` and ``cmp_skew``.
+   * - D3
+     - ``ped_kick`` drove trk, trk_b and both comparator clocks from coincident bench pulses, so
+       the PMOS group's kick was never seen alone.
+     - medium
+     - Every clock of ``ped_kick`` comes from ``clkgen``. In the reset run only the slices' clock
+       pins are held, with an equal load left on the generator, and the latches start set.
+     - ``ped_kick`` at every corner.
+   * - D4
+     - The PMOS group's clock was one stage ahead of the NMOS group's and the two loads differed,
+       so the groups sampled 20 to 30 ps apart.
+     - medium
+     - Both comparator clocks come through the same number of stages with matched loads, and
+       both groups have the same preamplifier time constant.
+     - ``cmp_skew`` at every corner, which prints each group's effective sampling delay.
+   * - D5
+     - ``cmp_decide`` found the trip point under one history and tested the -1 mV case under the
+       other, so memory of 0.5 mV already failed it.
+     - medium
+     - Trip points under both histories, each +-1 mV case from the trip point of its own
+       history, the memory printed, SR latches started set.
+     - ``cmp_decide`` at every corner.
+   * - D6
+     - ``cmp_decide`` reached the 30-minute bench limit on a clean clone.
+     - high
+     - Both histories are searched in one transient, and every run stays under 10 minutes.
+     - The README's run-time table and the wall time that CI prints.
+   * - D7
+     - The tap capacitors and segments of taps 6 to 9 lay in ``ladder``, outside the drawn core.
+     - medium
+     - ``ladder_mid`` holds taps 6 to 9 with their decoupling and the three segments between
+       them, and ``core`` holds ``ladder_mid``.
+     - LVS of the drawn core (``signoff/core.toml``).
