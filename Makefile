@@ -4,6 +4,7 @@ XSCHEMRC := xschem/xschemrc
 CELLS    := th cmp_p cmp_n ladder ladder_mid clkgen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/dauflash.toml
+CONFIGS  := signoff/core.toml signoff/dauflash.toml
 CORNER   ?= tt
 
 export PDK := ihp-sg13g2
@@ -61,8 +62,9 @@ crossings: all
 unit: all
 	tclsh tests/run.tcl
 
+# Every configuration runs, even after one fails, and the target fails if any did.
 signoff: all
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: unit signoff
 
