@@ -10,20 +10,20 @@ C {devices/ipin.sym} -300 -340 0 0 {name=p_trk lab=trk}
 C {devices/ipin.sym} -300 -310 0 0 {name=p_trk_b lab=trk_b}
 C {devices/iopin.sym} -300 -280 0 0 {name=p_vdd lab=vdd}
 C {devices/iopin.sym} -300 -250 0 0 {name=p_vss lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Msw l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Msw l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vin}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=vh}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=gate}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {Switch: 10 um so a falling full-scale step settles in 2 ns at ss_cold, where only the boost drives it} 80 -10 0 0 0.2 0.2 {}
+T {Switch: 12 um so a falling full-scale step settles in 2 ns at the slow corners with the drawn core's boost-loop wiring} 80 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 150 0 0 {name=Ch model=cap_cmim w=31.5e-6 l=31.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 120 0 1 {name=l5 lab=vh}
 C {devices/lab_pin.sym} 0 180 0 1 {name=l6 lab=vss}
 T {Hold capacitor, about 1.5 pF} 80 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=Cped model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=Cped model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 270 0 1 {name=l7 lab=vh}
 C {devices/lab_pin.sym} 0 330 0 1 {name=l8 lab=trk_b}
-T {Pedestal cancellation, about 15 fF: trk_b puts back the charge the switch takes out at mid-range} 80 290 0 0 0.2 0.2 {}
+T {Pedestal cancellation, about 18 fF, scaled with the switch: trk_b puts back the charge the switch takes out at mid-range} 80 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 450 0 0 {name=Cb model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 420 0 1 {name=l9 lab=top}
 C {devices/lab_pin.sym} 0 480 0 1 {name=l10 lab=bot}
@@ -58,12 +58,12 @@ C {devices/lab_pin.sym} 20 1230 0 1 {name=l28 lab=pgate}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l29 lab=gate}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l30 lab=top}
 T {Holds Mpass off in hold. Weak, so Mpon wins at the start of track} 80 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1350 0 0 {name=Mpon l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1350 0 0 {name=Mpon l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1320 0 1 {name=l31 lab=pgate}
 C {devices/lab_pin.sym} 20 1380 0 1 {name=l32 lab=bot}
 C {devices/lab_pin.sym} -20 1350 0 0 {name=l33 lab=trk}
 C {devices/lab_pin.sym} 20 1350 0 1 {name=l34 lab=vss}
-T {Starts the boost at the track edge} 80 1340 0 0 0.2 0.2 {}
+T {Starts the boost at the track edge. 2 um pulls pgate down fast, so the gate is boosted early in track} 80 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=Mpong l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l35 lab=pgate}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l36 lab=bot}
