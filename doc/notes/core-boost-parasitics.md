@@ -38,14 +38,29 @@ five corners in the core's sign-off run). The boost loop stays sensitive to a fe
 gate, top or bot, so any later redraw of th must be checked at the slow corners on the extracted
 netlist.
 
-## Open
+## Settling with the whole hold-node load
 
 The project's `th_settle`, with this core extracted, its eleven other slices from the schematic
-and its 60 fF for their share of the vh trunk, gives 8.2 mV at tt, 19.8 mV at ss_hot, 19.0 mV at
-ss_cold, 8.2 mV at ff_cold and 8.1 mV at ff_hot (one run per corner, no mismatch). The two slow
-corners miss the 18.75 mV limit. Dropping every parasitic capacitor of gate, pgate, top and bot
-from the core's own bench at ss_hot takes it from 15.5 mV to 10.7 mV (hand run of the extracted
-deck). The largest pieces left are bot to vss (12.6 fF, which includes Cb's bottom plate) and top
-to vss (7.3 fF, which includes the boosted n-well), so we expect the remaining margin to come from
-the boost loop's sizing (Mpon against Mpoff, as the note on the falling step says) rather than
-from more wiring changes.
+and 60 fF for their share of the vh trunk, then gave 8.2 mV at tt, 19.8 mV at ss_hot, 19.0 mV at
+ss_cold, 8.2 mV at ff_cold and 8.1 mV at ff_hot (one run per corner, no mismatch), so the two slow
+corners missed the 18.75 mV limit. The falling step was the one that missed. A hand run of the
+extracted deck at ss_hot showed the gate boosted about 0.45 ns after trk rose, and vh then decayed
+with a time constant near 0.4 ns, set by the switch.
+
+We varied the extracted deck at ss_hot one device at a time (falling-step error):
+
+| Change | Error (mV) |
+|---|---|
+| none | 19.8 |
+| Mpon 2 um | 17.5 |
+| Mpon 3 um | 17.3 |
+| Mpon 2 um, Mpass 6 um | 24.4 |
+| Mpon 2 um, Mpoff 0.4 um | 18.1 |
+| Mpon 2 um, Cb 25 um | 16.9 |
+| Msw 12 um | 13.2 |
+| Msw 12 um, Mpon 2 um | 11.9 |
+
+The switch width is the lever. `th` now has a 12 um switch and a 2 um Mpon, and Cped grew with the
+switch from 3.2 um to 3.5 um on a side. With the core redrawn from these sizes, th_settle gives
+12.3 mV at ss_hot and 11.7 mV at ss_cold (extracted core, `signoff sim` at each corner). The
+pedestal grows with the switch, so it is checked with `ped_kick` on the extracted core.
