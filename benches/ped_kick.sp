@@ -47,7 +47,11 @@ Xwire_vin vin vss cparasitic c=20f
 Xwire_tap6 tap6 vss cparasitic c=5f
 Xwire_tap9 tap9 vss cparasitic c=5f
 
-* LATCH START STATE
+* START STATE
+* The SR latches start in the state that the input gives them. vh starts at the input, because the
+* switch hardly conducts before the boost capacitor has been charged in hold, and a floating vh
+* fails the operating point at ss_cold near 0.9 V.
+.ic v(vh)={vin_dc}
 .ic v(t1)={vdd * (vin_dc > vrefn + lsb)} v(t2)={vdd * (vin_dc > vrefn + 2 * lsb)}
 .ic v(t3)={vdd * (vin_dc > vrefn + 3 * lsb)} v(t4)={vdd * (vin_dc > vrefn + 4 * lsb)}
 .ic v(t5)={vdd * (vin_dc > vrefn + 5 * lsb)} v(t6)={vdd * (vin_dc > vrefn + 6 * lsb)}
@@ -144,7 +148,7 @@ repeat 7
 * the second hold at 6 ns is read.
   alterparam vin_dc = $levels[$k]
   reset
-  tran 10p 8.2n
+  tran 20p 8.2n
   let half = 0.5 * vecmax(v(vdd))
   let tracked = -1
   let tracked_reset = -1

@@ -1,0 +1,22 @@
+# ped_kick: clock phases from the bench instead of the clock generator
+
+## Cause
+
+`ped_kick` drove trk, trk_b, cmpp and cmpn from coincident bench pulses through kit inverters. In
+`clkgen` trk_b leads trk, and the PMOS slices' clock leaves one stage ahead of the NMOS slices', so
+the bench never saw the PMOS group's kick alone before the NMOS group's. Its reset run held the
+comparator clocks through the same sources, and its operating point fell back to a transient
+one.
+
+## Fix
+
+- Every clock comes from `clkgen`, driven by the bench clock (100 ps from 10 to 90 % through
+  50 ohm), with the wire loads of `dauflash_analog`.
+- The clocked and the reset runs are two harnesses in one transient. In the reset harness every
+  slice's clock pin is held at its reset level by a kit inverter, and the generator's cmpp and cmpn
+  drive a load bank of fifteen more slices. The bank compares a DC input with a ladder of its own
+  and sees no vh, so the generator carries the same pins as in the clocked harness.
+- The SR latches start in the state that the input gives them, and vh starts at the input (.ic).
+  At ss_cold the switch hardly conducts near 0.9 V before the boost capacitor has been charged,
+  and with vh left floating the operating point failed at 0.8625 V and 0.9 V.
+- The time step limit is 20 ps. At tt every figure moved by under 0.03 mV against 10 ps.
