@@ -13,7 +13,7 @@ cmp_decide: comparator decision time at 1 mV from each slice's own trip point un
 
 * The operating point after alterparam and reset fails at ss_cold with the SR latches set, because
 * the hold switch hardly conducts before the boost capacitor has been charged and vh is left nearly
-* floating. A 1 Tohm shunt on each node lets it converge and draws under 2 pA at any node.
+* floating. A 1 Tohm shunt on each node lets it converge and draws a few pA at most at any node.
 .option rshunt=1e12
 
 * SUPPLIES
@@ -317,7 +317,7 @@ foreach c 1 2 3 4 5
     end
 
 * SEARCH OR VERIFICATION
-* The preamplifier's curve leaves a search step about 4 % of its own size off, so the search goes
+* A search step lands up to about 4 % of its own size away from the trip point, so the search goes
 * on while a step is above 1 mV. The sample in hold is the next round's first pre-sample or the
 * block's, which are the same.
     if block_start gt 999 and sample ge 6 and sample - 2 - 4 * floor((sample - 2) / 4) eq 0

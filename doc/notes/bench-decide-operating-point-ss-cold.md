@@ -12,5 +12,6 @@ Without `.ic` the same point converged, with vh at 0.81 V.
 ## Fix
 
 The deck sets `.option rshunt=1e12`, as the five-harness version did. With it the operating point
-converges at every case and corner run. The shunt draws under 2 pA at any node, and the first
-sample, which only charges the boost capacitor, brings vh to the input before any figure is read.
+converges at every case and corner run. The shunt draws a few pA at most at any node. The track
+after the first sample, once the boost capacitor has been charged, brings vh to the input before
+any figure is read.

@@ -20,3 +20,16 @@ one.
   At ss_cold the switch hardly conducts near 0.9 V before the boost capacitor has been charged,
   and with vh left floating the operating point failed at 0.8625 V and 0.9 V.
 - The time step limit is 20 ps. At tt every figure moved by under 0.03 mV against 10 ps.
+
+## Results
+
+`ped_kick` on the schematic, one run at each corner. Each figure is the worst over the seven
+inputs, in mV.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| error_mv (limit 9) | 4.11 | 3.60 | 3.75 | 7.97 | 7.53 |
+| Pedestal alone | 1.22 | 1.35 | 2.16 | 4.38 | 4.28 |
+| Kick | 1.81 | 0.80 | 1.18 | 3.26 | 2.17 |
+
+A run took 2.8 to 3.8 min single-threaded.
