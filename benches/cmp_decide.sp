@@ -291,9 +291,29 @@ foreach c 1 2 3 4 5
         let t_outputs[slot] = max(t_q_last, t_qb_last)
         let right[slot] = ok
 
-* The line through a history's two tests gives the next block's trip point and the check.
+* The line through a history's two tests gives the next block's trip point and the check. Both
+* are read late, when the faster of the two has grown its difference to a tenth of the supply,
+* because in an NMOS slice the SR latch drops both outputs early in a weak decision and its kick
+* still moves the result after the search's reading time.
         if role eq 4 or role eq 8
           let first = slot - 1
+          let late = reference * 2
+          let t_first = -1
+          let t_second = -1
+          let t_from = t_edge[first]
+          meas tran t_first when spread_size=$&late rise=1 td=$&t_from
+          meas tran t_second when spread_size=$&late rise=1 td=$&t_clock
+          let delay_late = min(t_first - t_edge[first], t_second - t_clock)
+          if delay_late gt 0
+            let t_read = t_edge[first] + delay_late
+            meas tran difference_at find spread at=$&t_read
+            let difference_slot[first] = difference_at
+            let t_read = t_clock + delay_late
+            meas tran difference_at find spread at=$&t_read
+            let difference_slot[slot] = difference_at
+          else
+            let search_failures = search_failures + 1
+          end
           let zero_hold = (difference_slot[slot] * hold_slot[first] - difference_slot[first] * hold_slot[slot]) / (difference_slot[slot] - difference_slot[first])
           let zero_level = level_slot[first] + zero_hold - hold_slot[first]
           let centre = (level_slot[first] + level_slot[slot]) / 2
