@@ -114,6 +114,9 @@ set worst = -1
 set worst_memory = 0
 set cases_right = 0
 set start_offset = 0
+set type_starts = ( 1 0 0 1 0 )
+set late_above = 0
+set late_below = 0
 
 * SEQUENCE
 * Each test sample follows a pre-sample 10 mV above (history above) or 10 mV below (history below)
@@ -133,6 +136,10 @@ set start_offset = 0
 * the trip point within 0.05 mV of the one it tested from. Otherwise the next block tests from that
 * line's zero.
 foreach c 1 2 3 4 5
+  if $type_starts[$c] eq 1
+    set late_above = 0
+    set late_below = 0
+  end
   let shift_now = $shifts[$c] * $unit
   let threshold_now = $base_level + $thresholds[$c] * $unit
   let start_now = threshold_now + $start_offset
@@ -173,6 +180,8 @@ foreach c 1 2 3 4 5
   let move_above = 1
   let move_below = 1
   let block_start = 1000
+  let search_above = 0
+  let search_below = 0
   let accepted = 0
   let finished = 0
   let blocks = 0
@@ -339,10 +348,17 @@ foreach c 1 2 3 4 5
 * SEARCH OR VERIFICATION
 * A search step lands up to about 4 % of its own size away from the trip point, so the search goes
 * on while a step is above 1 mV. The sample in hold is the next round's first pre-sample or the
-* block's, which are the same.
+* block's, which are the same. The block starts from the search's trip points moved by what the
+* late reading added in the last case of the same slice type.
     if block_start gt 999 and sample ge 6 and sample - 2 - 4 * floor((sample - 2) / 4) eq 0
       if (abs(move_above) lt 1m and abs(move_below) lt 1m) or rounds ge rounds_max
         let block_start = sample
+        let search_above = trip_above * 1
+        let search_below = trip_below * 1
+        let trip_above = trip_above + $late_above
+        let trip_below = trip_below + $late_below
+        let next_above = trip_above * 1
+        let next_below = trip_below * 1
       end
     end
 
@@ -450,6 +466,10 @@ foreach c 1 2 3 4 5
     set cases_right = "$&cases_right"
     let offset = (next_below + next_above) / 2 - threshold
     set start_offset = "$&offset"
+    let late = next_above - search_above
+    set late_above = "$&late"
+    let late = next_below - search_below
+    set late_below = "$&late"
   else
     echo cmp_decide: case $tags[$c] has $&count of 4 decisions right, block taken $&accepted, search failures $&search_failures
   end

@@ -19,10 +19,15 @@ data was the cause.
   are finished.
 - The search takes Newton steps on the latch's output difference (oa - ob) against vh, read where
   the pre-sample's difference has grown to a twentieth of the supply. A step lands within about
-  4 % of its own size, so a case needs one or two search rounds of four samples and one
-  verification block of eight.
+  4 % of its own size, so a case needs one or two search rounds of four samples and one or two
+  verification blocks of eight. A block is taken when the line through its own two tests of each
+  history, read later (see SR latch output that drops in a decision that keeps its state), puts
+  the trip point within 0.05 mV of the one it tested from. With tests moved to 0.1 mV from the
+  trip points so found, slices 6 and 8 at tt and slices 7 and 8 at ss_cold decided right in all
+  four tests.
 - The next case starts from the last case's trip point, which lies within 0.5 mV of its own at
-  the same corner.
+  the same corner, and its first block also takes the shift that the late reading made in the
+  last case of the same slice type.
 - A 20 ps time step limit and only the measured nets saved.
 
 A case now takes 13 to 17 periods. On the schematic, single-threaded and on a machine shared with
