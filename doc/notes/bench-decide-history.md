@@ -19,22 +19,22 @@ decided wrongly there, and the row had no figure at that corner.
 - The SR latches start from the state that the first input gives them (.ic).
 
 With that, every case decides right at every corner. At ss_cold slice 9 at 0.8625 V decides in
-0.83 ns with 0.10 mV of memory, so the earlier miss came from the bench. The figures below are
+0.83 ns with 0.11 mV of memory, so the earlier miss came from the bench. The figures below are
 from `cmp_decide` on the schematic, one run at each corner, with no mismatch. Decision times are
 the slowest of each case's four decisions, and memory is in mV.
 
 | Case | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Slice 6 at 0.3375 V, t (ns) | 0.672 | 1.092 | 1.113 | 0.430 | 0.503 |
-| Slice 6 at 0.525 V, t (ns) | 0.673 | 1.105 | 1.140 | 0.430 | 0.503 |
-| Slice 7 at 0.5625 V, t (ns) | 0.674 | 1.115 | 1.166 | 0.430 | 0.503 |
-| Slice 8 at 0.6 V, t (ns) | 0.598 | 0.981 | 0.836 | 0.379 | 0.486 |
-| Slice 9 at 0.8625 V, t (ns) | 0.597 | 0.977 | 0.829 | 0.379 | 0.485 |
-| Slice 6 at 0.3375 V, memory | 0.019 | 0.046 | 0.037 | 0.017 | 0.021 |
-| Slice 6 at 0.525 V, memory | 0.021 | 0.062 | 0.055 | 0.019 | 0.022 |
-| Slice 7 at 0.5625 V, memory | 0.026 | 0.069 | 0.064 | 0.024 | 0.024 |
-| Slice 8 at 0.6 V, memory | 0.088 | 0.107 | 0.070 | 0.117 | -0.201 |
-| Slice 9 at 0.8625 V, memory | 0.084 | 0.127 | 0.102 | 0.096 | -0.195 |
+| Slice 6 at 0.3375 V, t (ns) | 0.672 | 1.092 | 1.113 | 0.428 | 0.501 |
+| Slice 6 at 0.525 V, t (ns) | 0.670 | 1.103 | 1.139 | 0.429 | 0.500 |
+| Slice 7 at 0.5625 V, t (ns) | 0.672 | 1.114 | 1.164 | 0.428 | 0.500 |
+| Slice 8 at 0.6 V, t (ns) | 0.589 | 0.972 | 0.836 | 0.374 | 0.479 |
+| Slice 9 at 0.8625 V, t (ns) | 0.588 | 0.969 | 0.827 | 0.373 | 0.479 |
+| Slice 6 at 0.3375 V, memory | 0.018 | 0.046 | 0.038 | 0.025 | 0.021 |
+| Slice 6 at 0.525 V, memory | 0.020 | 0.062 | 0.056 | 0.021 | 0.021 |
+| Slice 7 at 0.5625 V, memory | 0.026 | 0.068 | 0.065 | 0.024 | 0.024 |
+| Slice 8 at 0.6 V, memory | -0.029 | 0.034 | 0.079 | -0.003 | -0.104 |
+| Slice 9 at 0.8625 V, memory | -0.025 | 0.057 | 0.110 | -0.018 | -0.093 |
 
 The trip point also depends a little on the samples before the previous one. Two runs of the
 same corner that reached a case through different search steps gave memories up to 0.07 mV

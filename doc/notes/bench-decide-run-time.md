@@ -30,6 +30,6 @@ data was the cause.
   last case of the same slice type.
 - A 20 ps time step limit and only the measured nets saved.
 
-A case now takes 13 to 17 periods. On the schematic, single-threaded and on a machine shared with
-other runs, the whole bench took 3.3 min at tt, 4.0 min at ss_hot, 3.5 to 4.7 min at ss_cold,
-3.8 min at ff_cold and 3.7 min at ff_hot. The extracted core has not been run.
+A case now takes 13 to 25 periods. On the schematic, single-threaded and on a machine shared with
+other runs, the whole bench took 4.7 min at tt, 4.1 min at ss_hot, 4.1 min at ss_cold, 4.9 min
+at ff_cold and 5.3 min at ff_hot. The extracted core has not been run, and it will be slower.
