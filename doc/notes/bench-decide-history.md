@@ -36,6 +36,5 @@ the slowest of each case's four decisions, and memory is in mV.
 | Slice 8 at 0.6 V, memory | -0.029 | 0.034 | 0.079 | -0.003 | -0.104 |
 | Slice 9 at 0.8625 V, memory | -0.025 | 0.057 | 0.110 | -0.018 | -0.093 |
 
-The trip point also depends a little on the samples before the previous one. Two runs of the
-same corner that reached a case through different search steps gave memories up to 0.07 mV
-apart, so memory figures are good to about 0.05 mV.
+The trip point also depends a little on the samples before the previous one, and a block is
+taken within 0.05 mV, so memory figures are good to about 0.05 mV.
