@@ -384,6 +384,50 @@ proc shield_rank {net} {
 
 proc quiet {net} { return [expr {$net in $::quiet_nets($::current_cell)}] }
 
+# LOCAL RISERS
+# In a slice a net that stays inside the cell meets on a metal4 riser near the middle of its own
+# pins rather than at the rows' end, so its tracks span only its pins. Long parallel tracks
+# gave the latch nodes tens of fF of one-sided coupling, which LVS cannot see.
+set local_cells {cmp_p cmp_n}
+
+proc local_risers {nets nets_halves track_y row_geometry row_base} {
+    set taken {}
+    set result [dict create]
+    foreach net $nets {
+        set ys {}
+        foreach key [dict get $nets_halves $net] { lappend ys [dict get $track_y $key] }
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 200}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 200}]
+        set xs {}
+        foreach geometry $row_geometry {
+            foreach pin [dict get $geometry pins] {
+                lassign $pin pin_net x y dir
+                if {$pin_net eq $net && $dir ne "none"} { lappend xs $x }
+            }
+        }
+        set xs [lsort -integer $xs]
+        set middle [expr {([lindex $xs 0] + [lindex $xs end]) / 2 / 10 * 10}]
+        set found ""
+        for {set step 0} {$step < 2000 && $found eq ""} {incr step} {
+            foreach x [list [expr {$middle + 10 * $step}] [expr {$middle - 10 * $step}]] {
+                set clear 1
+                foreach other $taken {
+                    lassign $other ox oy1 oy2
+                    if {abs($x - $ox) < $::pitch && $y1 < $oy2 && $oy1 < $y2} { set clear 0; break }
+                }
+                foreach pin_x $xs {
+                    if {abs($x - $pin_x) < 60 && $x != $pin_x} { set clear 0 }
+                }
+                if {$clear} { set found $x; break }
+            }
+        }
+        if {$found eq ""} { error "no place for a local riser of $net" }
+        lappend taken [list $found $y1 $y2]
+        dict set result $net $found
+    }
+    return $result
+}
+
 # CELL BUILD
 # Each row is placed bottom-aligned over its tap strip. Pins leave on metal2 stubs, drains,
 # sources and resistor tops upward and gates, resistor bottoms and taps downward. Each channel
@@ -523,12 +567,16 @@ proc build_cell {cell} {
         }
     }
     set riser_nets {}
+    set local_nets {}
     foreach net [lsort -command by_shield [lsort [concat [dict keys $nets_halves] $port_list]]] {
-        if {$net in $riser_nets} continue
-        if {$net in $port_list || $net in $cap_nets || [llength [dict get $nets_halves $net]] > 1} {
+        if {$net in $riser_nets || $net in $local_nets} continue
+        if {$net in $port_list || $net in $cap_nets} {
             lappend riser_nets $net
+        } elseif {[llength [dict get $nets_halves $net]] > 1} {
+            if {$cell in $::local_cells} { lappend local_nets $net } else { lappend riser_nets $net }
         }
     }
+    set local_x [local_risers $local_nets $nets_halves $track_y $row_geometry $row_base]
     set riser_x [dict create]
     set x [expr {$row_x1 + 300}]
     set last ""
@@ -583,12 +631,20 @@ proc build_cell {cell} {
 
     # tracks
     set riser_span [dict create]
+    set local_span [dict create]
     dict for {key xs} $spans {
         lassign $key c side net
         set ty [dict get $track_y $key]
         set x1 [tcl::mathfunc::min {*}$xs]
         set x2 [tcl::mathfunc::max {*}$xs]
-        if {[dict exists $riser_x $net]} {
+        if {[dict exists $local_x $net]} {
+            set x [dict get $local_x $net]
+            set x1 [expr {min($x1, $x)}]
+            set x2 [expr {max($x2, $x)}]
+            paint_box metal3 [expr {$x1 - 30}] [expr {$ty - 30}] [expr {$x2 + 30}] [expr {$ty + 30}]
+            paint_box via3 [expr {$x - 20}] [expr {$ty - 20}] [expr {$x + 20}] [expr {$ty + 20}]
+            dict lappend local_span $net $ty
+        } elseif {[dict exists $riser_x $net]} {
             set x2 [dict get $riser_x $net]
             paint_box metal3 [expr {$x1 - 30}] [expr {$ty - 30}] [expr {$x2 + 30}] [expr {$ty + 30}]
             paint_box via3 [expr {$x2 - 20}] [expr {$ty - 20}] [expr {$x2 + 20}] [expr {$ty + 20}]
@@ -596,6 +652,11 @@ proc build_cell {cell} {
         } else {
             paint_box metal3 [expr {$x1 - 30}] [expr {$ty - 30}] [expr {$x2 + 30}] [expr {$ty + 30}]
         }
+    }
+
+    dict for {net ys} $local_span {
+        set x [dict get $local_x $net]
+        paint_box metal4 [expr {$x - 30}] [expr {[tcl::mathfunc::min {*}$ys] - 30}] [expr {$x + 30}] [expr {[tcl::mathfunc::max {*}$ys] + 30}]
     }
 
     # caps right of the risers, each with its plate straps back to the risers
