@@ -52,6 +52,8 @@ set plan(th) {
     {pmos top {Mchg Mpoff Mpass}}
 }
 set spread(th) 2               ;# pgate and gate are small nodes next to the boosted top
+set spread(cmp_p) 2
+set spread(cmp_n) 2
 set split(th) {}
 set ports(th) {vin bottom vh top trk bottom trk_b bottom vdd bottom vss both}
 set caps(th) {XCb {XCh 2 30} XCped}
@@ -366,8 +368,8 @@ set order(cmp_p) {inp vss inn vdd * clkb}
 set order(cmp_n) {inp vss inn vdd * clk}
 set order(th) {gate pgate vh vin top bot *}
 set order(ladder_mid) {*}
-set quiet_nets(cmp_p) {inp inn clkb}
-set quiet_nets(cmp_n) {inp inn clk}
+set quiet_nets(cmp_p) {inp inn clkb q qb}
+set quiet_nets(cmp_n) {inp inn clk q qb}
 set quiet_nets(th) {gate pgate}
 set quiet_nets(ladder_mid) {}
 
@@ -389,6 +391,7 @@ proc quiet {net} { return [expr {$net in $::quiet_nets($::current_cell)}] }
 # pins rather than at the rows' end, so its tracks span only its pins. Long parallel tracks
 # gave the latch nodes tens of fF of one-sided coupling, which LVS cannot see.
 set local_cells {cmp_p cmp_n}
+set local_gap 400               ;# local riser spacing
 
 proc local_risers {nets nets_halves track_y row_geometry row_base} {
     set taken {}
@@ -413,7 +416,7 @@ proc local_risers {nets nets_halves track_y row_geometry row_base} {
                 set clear 1
                 foreach other $taken {
                     lassign $other ox oy1 oy2
-                    if {abs($x - $ox) < $::pitch && $y1 < $oy2 && $oy1 < $y2} { set clear 0; break }
+                    if {abs($x - $ox) < $::local_gap && $y1 < $oy2 && $oy1 < $y2} { set clear 0; break }
                 }
                 foreach pin_x $xs {
                     if {abs($x - $pin_x) < 60 && $x != $pin_x} { set clear 0 }
