@@ -1,0 +1,101 @@
+core_decisions: the drawn core's four slices decide with the held input 10 mV from their own taps
+
+.include ../build/netlist/clkgen.spice
+.param lsb=0.0375 offset=0.01
+.csparam vrefn={vrefn} lsb={lsb} offset={offset} vdd={vdd}
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* CLOCKS
+* As in core_settle: each 4 ns period tracks from about 0.2 ns to 2.2 ns and decides near 2.5 ns.
+Vclock clock_src 0 PULSE({vdd} 0 2n 125p 125p 1.875n 4n)
+Rclock clock_src clk 50
+Xclkgen clk trk trk_b cmpn cmpp enc_clk vdd vss clkgen
+
+* INPUT
+* Period 0 sits at vrefn. Periods 1 to 8 put each tap in turn 10 mV below and then 10 mV
+* above the input, so every slice's own decisions follow a sample on the other side.
+Vin vin_src 0 PWL(0 {vrefn}
++ 3.9n {vrefn} 4n {vrefn + 6 * lsb + offset} 7.9n {vrefn + 6 * lsb + offset} 8n {vrefn + 6 * lsb - offset}
++ 11.9n {vrefn + 6 * lsb - offset} 12n {vrefn + 7 * lsb + offset} 15.9n {vrefn + 7 * lsb + offset} 16n {vrefn + 7 * lsb - offset}
++ 19.9n {vrefn + 7 * lsb - offset} 20n {vrefn + 8 * lsb + offset} 23.9n {vrefn + 8 * lsb + offset} 24n {vrefn + 8 * lsb - offset}
++ 27.9n {vrefn + 8 * lsb - offset} 28n {vrefn + 9 * lsb + offset} 31.9n {vrefn + 9 * lsb + offset} 32n {vrefn + 9 * lsb - offset})
+Rin vin_src vin 50
+
+* TAPS
+Vtap6 tap6_src 0 {vrefn + 6 * lsb}
+Vtap7 tap7_src 0 {vrefn + 7 * lsb}
+Vtap8 tap8_src 0 {vrefn + 8 * lsb}
+Vtap9 tap9_src 0 {vrefn + 9 * lsb}
+Rtap6 tap6_src tap6 100
+Rtap7 tap7_src tap7 100
+Rtap8 tap8_src tap8 100
+Rtap9 tap9_src tap9 100
+
+* DEVICE UNDER TEST
+Xcore vin vh trk trk_b cmpn cmpp tap6 tap7 tap8 tap9 t6 t7 t8 t9 vdd vss core
+
+.control
+set num_threads=1
+save v(vh) v(tap6) v(tap7) v(tap8) v(tap9) v(t6) v(t7) v(t8) v(t9)
+tran 5p 36.2n
+
+* DECISIONS
+* Every period's outputs are read at 3.9 ns, after the decision and before the next track.
+let levels = vector(9)
+let levels[1] = vrefn + 6 * lsb + offset
+let levels[2] = vrefn + 6 * lsb - offset
+let levels[3] = vrefn + 7 * lsb + offset
+let levels[4] = vrefn + 7 * lsb - offset
+let levels[5] = vrefn + 8 * lsb + offset
+let levels[6] = vrefn + 8 * lsb - offset
+let levels[7] = vrefn + 9 * lsb + offset
+let levels[8] = vrefn + 9 * lsb - offset
+let wrong_decisions = 0
+let read_failures = 0
+let own_margin_mv = 1000
+let k = 1
+while k < 9
+  let t_read = 4e-9 * k + 3.9e-9
+  let t_hold = 4e-9 * k + 2.5e-9
+  let level = levels[k]
+  foreach slice 6 7 8 9
+    let tap = vrefn + $slice * lsb
+    let out = -1
+    meas tran out find v(t$slice) at=$&t_read
+    let vh_held = -1
+    meas tran vh_held find v(vh) at=$&t_hold
+    if out < -0.5 | vh_held < -0.5
+      let read_failures = read_failures + 1
+    else
+      let expected = level gt tap
+      let decided = out gt vdd / 2
+      if expected ne decided
+        let wrong_decisions = wrong_decisions + 1
+        echo core_decisions: period $&k slice $slice wrong, vh $&vh_held
+      end
+      if abs(level - tap) < 0.02
+        let margin = 1000 * (vh_held - tap)
+        if expected = 0
+          let margin = -margin
+        end
+        if margin < own_margin_mv
+          let own_margin_mv = margin
+        end
+      end
+    end
+  end
+  let k = k + 1
+end
+
+* FIGURES
+if read_failures = 0
+  print wrong_decisions own_margin_mv
+else
+  echo core_decisions: $&read_failures reads found nothing, no figures printed
+end
+.endc
+
+.end
