@@ -373,8 +373,31 @@ set quiet_nets(cmp_n) {inp inn clk q qb}
 set quiet_nets(th) {gate pgate}
 set quiet_nets(ladder_mid) {}
 
+# In a slice the two nets of a pair lie side by side, so what they couple to is shared, and
+# pairs keep an empty slot between them. Neighbouring tracks of unlike nets such as ob and ob_b
+# put one-sided Miller charge on a latch node, which decided the extracted NMOS slices.
+set pairs(cmp_p) {{oa ob} {da db} {pn pp} {oa_b ob_b} {q qb} {qx qbx}}
+set pairs(cmp_n) {{oa ob} {da db} {nn np} {oa_b ob_b} {q qb} {qx qbx}}
+
 proc by_shield {a b} {
-    return [expr {[shield_rank $a] - [shield_rank $b]}]
+    set difference [expr {[shield_rank $a] - [shield_rank $b]}]
+    if {$difference != 0} { return $difference }
+    return [expr {[pair_rank $a] - [pair_rank $b]}]
+}
+
+proc pair_rank {net} {
+    if {![info exists ::pairs($::current_cell)]} { return 0 }
+    set k 0
+    foreach pair $::pairs($::current_cell) {
+        if {$net in $pair} { return $k }
+        incr k
+    }
+    return $k
+}
+
+proc apart {a b} {
+    if {![info exists ::pairs($::current_cell)]} { return 0 }
+    return [expr {[pair_rank $a] != [pair_rank $b] || [pair_rank $a] == [llength $::pairs($::current_cell)]}]
 }
 
 proc shield_rank {net} {
@@ -538,7 +561,7 @@ proc build_cell {cell} {
             if {$side eq "a"} { set nets [lreverse $nets] }
             set last ""
             foreach net $nets {
-                if {$last ne "" && ([quiet $net] || [quiet $last])} { set y [expr {$y + $pitch}] }
+                if {$last ne "" && ([quiet $net] || [quiet $last] || [apart $net $last])} { set y [expr {$y + $pitch}] }
                 dict set track_y "$c $side $net" [expr {$y + $wire / 2}]
                 set y [expr {$y + $pitch}]
                 set last $net
