@@ -22,20 +22,25 @@ set res_gap 200
 set cap_gap 240
 
 # SLICE PLACEMENT
-# Rows run bottom to top and end at the risers, so the preamplifier sits nearest them. The
-# preamplifier pair is ABBA between dummies, the loads ABBA, and each latch is mirrored
-# about its tail.
+# Rows run bottom to top and are centred on one axis. The latch rows hold only the StrongARM
+# latch, its inverters and the SR latch, each row mirrored about the latch's tail, so the
+# latch nets share short channels and every inner net has its mirror image. The preamplifier
+# has its own row on the side of the latch pair's gates, with its pair ABBA between dummies
+# and the loads ABBA.
 set plan(cmp_p) {
     {res  vss {RB.* | RL1.0 RL2.0 RL2.1 RL1.1}}
-    {nmos vss {MIN_oa MBN1 MQN1 MQN2 MBN2 MIN_ob | MR3 MR1 M5 M6 MR2 MR4}}
-    {pmos vdd {MIP_oa MBP1 MBP2 MQP2 MQP1 MIP_ob | M3 M1 MT M2 M4 | MB MP0 | DUMMY MP1.0 MP2.0 MP2.1 MP1.1 DUMMY}}
+    {nmos vss {MIN_oa MBN1 MBN2 | MR3 MR1 M5 M6 MR2 MR4 | MQN2 MQN1 MIN_ob}}
+    {pmos vdd {MIP_oa MBP1 MBP2 | M3 M1 MT M2 M4 | MQP2 MQP1 MIP_ob}}
+    {pmos vdd {MB | DUMMY MP1.0 MP2.0 MP2.1 MP1.1 DUMMY | MP0}}
 }
 set plan(cmp_n) {
     {res  vss {RB.* | RL1.0 RL2.0 RL2.1 RL1.1}}
-    {nmos vss {MIN_oa MBN1 MBN2 MQN2 MQN1 MIN_ob | M3 M1 MT M2 M4 | MB MN0 | DUMMY MN1.0 MN2.0 MN2.1 MN1.1 DUMMY}}
-    {pmos vdd {MIP_oa MBP1 MQP1 MQP2 MBP2 MIP_ob | MR3 MR1 M5 M6 MR2 MR4}}
+    {nmos vss {MB | DUMMY MN1.0 MN2.0 MN2.1 MN1.1 DUMMY | MN0}}
+    {nmos vss {MIN_oa MBN1 MBN2 | M3 M1 MT M2 M4 | MQN2 MQN1 MIN_ob}}
+    {pmos vdd {MIP_oa MBP1 MBP2 | MR3 MR1 M5 M6 MR2 MR4 | MQP2 MQP1 MIP_ob}}
 }
-set right_justified {th cmp_p cmp_n}
+set right_justified {th}
+set centred {cmp_p cmp_n}
 set split(cmp_p) {MP1 MP2}
 set split(cmp_n) {MN1 MN2}
 set ports(cmp_p) {inp top inn top vss both vdd bottom clkb bottom q bottom qb bottom}
@@ -52,8 +57,6 @@ set plan(th) {
     {pmos top {Mchg Mpoff Mpass}}
 }
 set spread(th) 2               ;# pgate and gate are small nodes next to the boosted top
-set spread(cmp_p) 2
-set spread(cmp_n) 2
 set split(th) {}
 set ports(th) {vin bottom vh top trk bottom trk_b bottom vdd bottom vss both}
 set caps(th) {XCb {XCh 2 30} XCped}
@@ -302,6 +305,18 @@ proc part_pins {part info ox oy} {
     return $pins
 }
 
+proc row_axis {list} {
+    set x1 {}
+    set x2 {}
+    foreach entry $list {
+        lassign $entry part info ox
+        lassign [dict get $info bbox] bx1 by1 bx2 by2
+        lappend x1 [expr {$ox + $bx1}]
+        lappend x2 [expr {$ox + $bx2}]
+    }
+    return [expr {([tcl::mathfunc::min {*}$x1] + [tcl::mathfunc::max {*}$x2]) / 2.0}]
+}
+
 proc box_centre {b} {
     lassign $b x1 y1 x2 y2
     return [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
@@ -419,32 +434,64 @@ set local_gap 400               ;# local riser spacing
 proc local_risers {nets nets_halves track_y row_geometry row_base} {
     set taken {}
     set result [dict create]
+    set groups {}
+    set done {}
     foreach net $nets {
-        set ys {}
-        foreach key [dict get $nets_halves $net] { lappend ys [dict get $track_y $key] }
-        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 200}]
-        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 200}]
-        set xs {}
-        foreach geometry $row_geometry {
-            foreach pin [dict get $geometry pins] {
-                lassign $pin pin_net x y dir
-                if {$pin_net eq $net && $dir ne "none"} { lappend xs $x }
+        if {$net in $done} continue
+        set partner ""
+        if {[info exists ::pairs($::current_cell)]} {
+            foreach pair $::pairs($::current_cell) {
+                if {$net in $pair} { set partner [lindex $pair [expr {1 - [lsearch -exact $pair $net]}]] }
             }
         }
-        set xs [lsort -integer $xs]
-        set middle [expr {([lindex $xs 0] + [lindex $xs end]) / 2 / 10 * 10}]
+        if {$partner ne "" && $partner in $nets} {
+            lappend groups [list $net $partner]
+            lappend done $net $partner
+        } else {
+            lappend groups [list $net]
+            lappend done $net
+        }
+    }
+    foreach group $groups {
+        set spans {}
+        foreach net $group {
+            set ys {}
+            foreach key [dict get $nets_halves $net] { lappend ys [dict get $track_y $key] }
+            set xs {}
+            foreach geometry $row_geometry {
+                foreach pin [dict get $geometry pins] {
+                    lassign $pin pin_net x y dir
+                    if {$pin_net eq $net && $dir ne "none"} { lappend xs $x }
+                }
+            }
+            set xs [lsort -integer $xs]
+            lappend spans [list $net [expr {[tcl::mathfunc::min {*}$ys] - 200}] [expr {[tcl::mathfunc::max {*}$ys] + 200}] \
+                [expr {([lindex $xs 0] + [lindex $xs end]) / 2}]]
+        }
+        # a pair's risers stand mirrored about the pair's own axis
+        if {[llength $spans] == 2} {
+            lassign [lindex $spans 0] net_a a1 a2 middle_a
+            lassign [lindex $spans 1] net_b b1 b2 middle_b
+            set axis [expr {($middle_a + $middle_b) / 2 / 10 * 10}]
+            set sign [expr {$middle_a <= $middle_b ? 1 : -1}]
+            set found ""
+            for {set offset [expr {$::local_gap / 2}]} {$offset < 20000 && $found eq ""} {incr offset 10} {
+                set xa [expr {$axis - $sign * $offset}]
+                set xb [expr {$axis + $sign * $offset}]
+                if {[riser_clear $taken $xa $a1 $a2] && [riser_clear $taken $xb $b1 $b2]} { set found [list $xa $xb] }
+            }
+            if {$found eq ""} { error "no place for the local risers of $net_a and $net_b" }
+            lappend taken [list [lindex $found 0] $a1 $a2] [list [lindex $found 1] $b1 $b2]
+            dict set result $net_a [lindex $found 0]
+            dict set result $net_b [lindex $found 1]
+            continue
+        }
+        lassign [lindex $spans 0] net y1 y2 middle
+        set middle [expr {$middle / 10 * 10}]
         set found ""
         for {set step 0} {$step < 2000 && $found eq ""} {incr step} {
             foreach x [list [expr {$middle + 10 * $step}] [expr {$middle - 10 * $step}]] {
-                set clear 1
-                foreach other $taken {
-                    lassign $other ox oy1 oy2
-                    if {abs($x - $ox) < $::local_gap && $y1 < $oy2 && $oy1 < $y2} { set clear 0; break }
-                }
-                foreach pin_x $xs {
-                    if {abs($x - $pin_x) < 60 && $x != $pin_x} { set clear 0 }
-                }
-                if {$clear} { set found $x; break }
+                if {[riser_clear $taken $x $y1 $y2]} { set found $x; break }
             }
         }
         if {$found eq ""} { error "no place for a local riser of $net" }
@@ -452,6 +499,14 @@ proc local_risers {nets nets_halves track_y row_geometry row_base} {
         dict set result $net $found
     }
     return $result
+}
+
+proc riser_clear {taken x y1 y2} {
+    foreach other $taken {
+        lassign $other ox oy1 oy2
+        if {abs($x - $ox) < $::local_gap && $y1 < $oy2 && $oy1 < $y2} { return 0 }
+    }
+    return 1
 }
 
 # CELL BUILD
@@ -517,6 +572,18 @@ proc build_cell {cell} {
         }
         set placed $shifted
     }
+    if {$cell in $::centred} {
+        set shifted {}
+        foreach list $placed end $row_ends {
+            set moved {}
+            foreach entry $list {
+                lset entry 2 [expr {[lindex $entry 2] + ($row_x1 - $end) / 20 * 10}]
+                lappend moved $entry
+            }
+            lappend shifted $moved
+        }
+        set placed $shifted
+    }
 
     # pins and the nets of each channel half
     set halves [dict create]
@@ -526,11 +593,19 @@ proc build_cell {cell} {
         set top 0
         set bottom 0
         set pins {}
+        set axis [row_axis [lindex $placed $r]]
         foreach entry [lindex $placed $r] {
             lassign $entry part info ox
             lassign [dict get $info bbox] bx1 by1 bx2 by2
             set oy [expr {[lift $info] - $by1}]
             set top [expr {max($top, $by2 - $by1 + [lift $info])}]
+
+            # a single finger right of a centred row's axis has its source first, as its mirror image
+            lassign $part part_kind -> -> -> fingers terminals
+            if {$cell in $::centred && $part_kind eq "mos" && $fingers % 2 && 2 * $ox + $bx1 + $bx2 > 2 * $axis} {
+                lassign $terminals drain gate source body
+                lset part 5 [list $source $gate $drain $body]
+            }
             lappend pins {*}[part_pins $part $info $ox $oy]
         }
         set tap_gap [expr {$kind eq "res" ? 200 : 80}]
