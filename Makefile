@@ -10,7 +10,7 @@ CORNER   ?= tt
 export PDK := ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists encoder layout figure test unit signoff ramp crossings clean
+.PHONY: all netlists encoder layout figure core-parasitics test unit signoff ramp crossings clean
 
 all: netlists encoder layout
 
@@ -38,6 +38,11 @@ build/layout/core.gds: layout/core.tcl layout/extblock.py build/netlist/th.spice
 
 figure: build/layout/core.gds
 	$(PYTHON_EXE) doc/core_layout.py $< doc/core_layout.png
+
+# SLICE PARASITICS
+core-parasitics: layout
+	signoff extract signoff/core.toml core
+	tclsh scripts/core_parasitics.tcl build/extracted/core.spice
 
 # ENCODER: COSIMULATION AND KIT CELLS
 include mk/encoder.mk
