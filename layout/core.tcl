@@ -25,8 +25,8 @@ set cap_gap 240
 # Rows run bottom to top and are centred on one axis. The latch rows hold only the StrongARM
 # latch, its inverters and the SR latch, each row mirrored about the latch's tail, so the
 # latch nets share short channels and every inner net has its mirror image. The preamplifier
-# has its own row on the side of the latch pair's gates, with its pair ABBA between dummies
-# and the loads ABBA.
+# has its own row, below the NMOS latch row in cmp_n and above the PMOS one in cmp_p, with its
+# pair ABBA between dummies and the loads ABBA.
 set plan(cmp_p) {
     {res  vss {RB.* | RL1.0 RL2.0 RL2.1 RL1.1}}
     {nmos vss {MIN_oa MBN1 MBN2 | MR3 MR1 M5 M6 MR2 MR4 | MQN2 MQN1 MIN_ob}}
@@ -514,7 +514,8 @@ proc riser_clear {taken x y1 y2} {
 # sources and resistor tops upward and gates, resistor bottoms and taps downward. Each channel
 # between rows holds metal3 tracks, the upper half for pins coming down and the lower half
 # for pins coming up, so no two stubs ever cross. Nets that use more than one half, or leave
-# the cell, meet on a metal4 riser right of the rows.
+# the cell, meet on a metal4 riser right of the rows, except the slices' inner nets, which
+# get local risers.
 proc build_cell {cell} {
     global plan ports caps wire stub mos_gap res_gap cap_gap spread
     set pitch [expr {$::pitch * ([info exists spread($cell)] ? $spread($cell) : 1)}]
@@ -572,6 +573,7 @@ proc build_cell {cell} {
         }
         set placed $shifted
     }
+    # centred rows share one axis
     if {$cell in $::centred} {
         set shifted {}
         foreach list $placed end $row_ends {
