@@ -24,20 +24,21 @@ set cap_gap 240
 # SLICE PLACEMENT
 # Rows run bottom to top and are centred on one axis. The latch rows hold only the StrongARM
 # latch, its inverters and the SR latch, each row mirrored about the latch's tail, so the
-# latch nets share short channels and every inner net has its mirror image. The preamplifier
+# latch nets share short channels and every inner net has its mirror image. The inverters
+# stand next to the latch and the SR latch outside them. The preamplifier
 # has its own row, below the NMOS latch row in cmp_n and above the PMOS one in cmp_p, with its
 # pair ABBA between dummies and the loads ABBA.
 set plan(cmp_p) {
     {res  vss {RB.* | RL1.0 RL2.0 RL2.1 RL1.1}}
-    {nmos vss {MIN_oa MBN1 MBN2 | MR3 MR1 M5 M6 MR2 MR4 | MQN2 MQN1 MIN_ob}}
-    {pmos vdd {MIP_oa MBP1 MBP2 | M3 M1 MT M2 M4 | MQP2 MQP1 MIP_ob}}
+    {nmos vss {MBN2 MBN1 MIN_oa | MR3 MR1 M5 M6 MR2 MR4 | MIN_ob MQN1 MQN2}}
+    {pmos vdd {MBP2 MBP1 MIP_oa | M3 M1 MT M2 M4 | MIP_ob MQP1 MQP2}}
     {pmos vdd {MB | DUMMY MP1.0 MP2.0 MP2.1 MP1.1 DUMMY | MP0}}
 }
 set plan(cmp_n) {
     {res  vss {RB.* | RL1.0 RL2.0 RL2.1 RL1.1}}
     {nmos vss {MB | DUMMY MN1.0 MN2.0 MN2.1 MN1.1 DUMMY | MN0}}
-    {nmos vss {MIN_oa MBN1 MBN2 | M3 M1 MT M2 M4 | MQN2 MQN1 MIN_ob}}
-    {pmos vdd {MIP_oa MBP1 MBP2 | MR3 MR1 M5 M6 MR2 MR4 | MQP2 MQP1 MIP_ob}}
+    {nmos vss {MBN2 MBN1 MIN_oa | M3 M1 MT M2 M4 | MIN_ob MQN1 MQN2}}
+    {pmos vdd {MBP2 MBP1 MIP_oa | MR3 MR1 M5 M6 MR2 MR4 | MIP_ob MQP1 MQP2}}
 }
 set right_justified {th}
 set centred {cmp_p cmp_n}
@@ -430,6 +431,8 @@ proc quiet {net} { return [expr {$net in $::quiet_nets($::current_cell)}] }
 # gave the latch nodes tens of fF of one-sided coupling, which LVS cannot see.
 set local_cells {cmp_p cmp_n}
 set local_gap 400               ;# local riser spacing
+set riser_spread(cmp_p) 3       ;# keeps q and qb apart from each other, vdd and the clock
+set riser_spread(cmp_n) 3
 
 proc local_risers {nets nets_halves track_y row_geometry row_base} {
     set taken {}
@@ -683,10 +686,11 @@ proc build_cell {cell} {
     set riser_x [dict create]
     set x [expr {$row_x1 + 300}]
     set last ""
+    set riser_pitch [expr {$pitch * ([info exists ::riser_spread($cell)] ? $::riser_spread($cell) : 1)}]
     foreach net $riser_nets {
-        if {$last ne "" && ([quiet $net] || [quiet $last])} { incr x $pitch }
+        if {$last ne "" && ([quiet $net] || [quiet $last])} { incr x $riser_pitch }
         dict set riser_x $net $x
-        incr x $pitch
+        incr x $riser_pitch
         set last $net
     }
     set risers_end $x
