@@ -9,7 +9,8 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * CLOCKS
-* As in core_settle: each 4 ns period tracks from about 0.2 ns to 2.2 ns and decides near 2.5 ns.
+* The clocks match core_settle's. Each 4 ns period tracks from about 0.2 ns to 2.2 ns and
+* decides near 2.5 ns.
 Vclock clock_src 0 PULSE({vdd} 0 2n 125p 125p 1.875n 4n)
 Rclock clock_src clk 50
 Xclkgen clk trk trk_b cmpn cmpp enc_clk vdd vss clkgen
@@ -43,7 +44,8 @@ save v(vh) v(tap6) v(tap7) v(tap8) v(tap9) v(t6) v(t7) v(t8) v(t9)
 tran 5p 36.2n
 
 * DECISIONS
-* Every period's outputs are read at 3.9 ns, after the decision and before the next track.
+* Every period's outputs are read at 3.9 ns, about 1.45 ns after the comparator clock, which
+* is the comparator's decision time, and before the next track.
 let levels = vector(9)
 let levels[1] = vrefn + 6 * lsb + offset
 let levels[2] = vrefn + 6 * lsb - offset

@@ -1,9 +1,3 @@
-# Wiring capacitance of the comparator slices' inner nets in the extracted core, with pair mismatches.
-#
-#   tclsh scripts/core_parasitics.tcl [build/extracted/core.spice]
-#
-# Only the extractor's wiring capacitors (C lines) count; device capacitance stays in the models.
-
 namespace eval parasitics {
     variable supplies {vdd vss 0 gnd}
     variable mirror {oa ob da db pn pp nn np oa_b ob_b q qb qx qbx}
@@ -13,7 +7,8 @@ namespace eval parasitics {
     variable limit_mismatch 10.0  ;# percent of the pair's mean total
 }
 
-# Capacitance in fF between every two nets, summed over parallel capacitors.
+# Capacitance in fF between every two nets, summed over parallel capacitors. Only the
+# extractor's wiring capacitors count, since the device capacitance stays in the models.
 proc parasitics::read_caps {text} {
     set caps [dict create]
     set subckt 0
