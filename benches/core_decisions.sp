@@ -44,8 +44,8 @@ save v(vh) v(tap6) v(tap7) v(tap8) v(tap9) v(t6) v(t7) v(t8) v(t9)
 tran 5p 36.2n
 
 * DECISIONS
-* Every period's outputs are read at 3.9 ns, about 1.45 ns after the comparator clock, which
-* is the comparator's decision time, and before the next track.
+* Every period's outputs are read at 3.9 ns, about 1.45 ns after the comparator clock and so
+* inside the specification's 1.5 ns decision time, and before the next track.
 let levels = vector(9)
 let levels[1] = vrefn + 6 * lsb + offset
 let levels[2] = vrefn + 6 * lsb - offset
