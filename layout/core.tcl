@@ -22,20 +22,26 @@ set res_gap 200
 set cap_gap 240
 
 # SLICE PLACEMENT
-# Rows run bottom to top and end at the risers, so the preamplifier sits nearest them. The
-# preamplifier pair is ABBA between dummies, the loads ABBA, and each latch is mirrored
-# about its tail.
+# Rows run bottom to top and are centred on one axis. The latch rows hold only the StrongARM
+# latch, its inverters and the SR latch, each row mirrored about the latch's tail, so the
+# latch nets share short channels and every inner net has its mirror image. The inverters
+# stand next to the latch and the SR latch outside them. The preamplifier
+# has its own row, below the NMOS latch row in cmp_n and above the PMOS one in cmp_p, with its
+# pair ABBA between dummies and the loads ABBA.
 set plan(cmp_p) {
     {res  vss {RB.* | RL1.0 RL2.0 RL2.1 RL1.1}}
-    {nmos vss {MIN_oa MBN1 MQN1 MQN2 MBN2 MIN_ob | MR3 MR1 M5 M6 MR2 MR4}}
-    {pmos vdd {MIP_oa MBP1 MBP2 MQP2 MQP1 MIP_ob | M3 M1 MT M2 M4 | MB MP0 | DUMMY MP1.0 MP2.0 MP2.1 MP1.1 DUMMY}}
+    {nmos vss {MBN2 MBN1 MIN_oa | MR3 MR1 M5 M6 MR2 MR4 | MIN_ob MQN1 MQN2}}
+    {pmos vdd {MBP2 MBP1 MIP_oa | M3 M1 MT M2 M4 | MIP_ob MQP1 MQP2}}
+    {pmos vdd {MB | DUMMY MP1.0 MP2.0 MP2.1 MP1.1 DUMMY | MP0}}
 }
 set plan(cmp_n) {
     {res  vss {RB.* | RL1.0 RL2.0 RL2.1 RL1.1}}
-    {nmos vss {MIN_oa MBN1 MBN2 MQN2 MQN1 MIN_ob | M3 M1 MT M2 M4 | MB MN0 | DUMMY MN1.0 MN2.0 MN2.1 MN1.1 DUMMY}}
-    {pmos vdd {MIP_oa MBP1 MQP1 MQP2 MBP2 MIP_ob | MR3 MR1 M5 M6 MR2 MR4}}
+    {nmos vss {MB | DUMMY MN1.0 MN2.0 MN2.1 MN1.1 DUMMY | MN0}}
+    {nmos vss {MBN2 MBN1 MIN_oa | M3 M1 MT M2 M4 | MIN_ob MQN1 MQN2}}
+    {pmos vdd {MBP2 MBP1 MIP_oa | MR3 MR1 M5 M6 MR2 MR4 | MIP_ob MQP1 MQP2}}
 }
-set right_justified {th cmp_p cmp_n}
+set right_justified {th}
+set centred {cmp_p cmp_n}
 set split(cmp_p) {MP1 MP2}
 set split(cmp_n) {MN1 MN2}
 set ports(cmp_p) {inp top inn top vss both vdd bottom clkb bottom q bottom qb bottom}
@@ -300,6 +306,18 @@ proc part_pins {part info ox oy} {
     return $pins
 }
 
+proc row_axis {list} {
+    set x1 {}
+    set x2 {}
+    foreach entry $list {
+        lassign $entry part info ox
+        lassign [dict get $info bbox] bx1 by1 bx2 by2
+        lappend x1 [expr {$ox + $bx1}]
+        lappend x2 [expr {$ox + $bx2}]
+    }
+    return [expr {([tcl::mathfunc::min {*}$x1] + [tcl::mathfunc::max {*}$x2]) / 2.0}]
+}
+
 proc box_centre {b} {
     lassign $b x1 y1 x2 y2
     return [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
@@ -366,13 +384,36 @@ set order(cmp_p) {inp vss inn vdd * clkb}
 set order(cmp_n) {inp vss inn vdd * clk}
 set order(th) {gate pgate vh vin top bot *}
 set order(ladder_mid) {*}
-set quiet_nets(cmp_p) {inp inn clkb}
-set quiet_nets(cmp_n) {inp inn clk}
+set quiet_nets(cmp_p) {inp inn clkb q qb}
+set quiet_nets(cmp_n) {inp inn clk q qb}
 set quiet_nets(th) {gate pgate}
 set quiet_nets(ladder_mid) {}
 
+# In a slice the two nets of a pair lie side by side, so what they couple to is shared, and
+# pairs keep an empty slot between them. Neighbouring tracks of unlike nets such as ob and ob_b
+# put one-sided Miller charge on a latch node, which decided the extracted NMOS slices.
+set pairs(cmp_p) {{oa ob} {da db} {pn pp} {oa_b ob_b} {q qb} {qx qbx}}
+set pairs(cmp_n) {{oa ob} {da db} {nn np} {oa_b ob_b} {q qb} {qx qbx}}
+
 proc by_shield {a b} {
-    return [expr {[shield_rank $a] - [shield_rank $b]}]
+    set difference [expr {[shield_rank $a] - [shield_rank $b]}]
+    if {$difference != 0} { return $difference }
+    return [expr {[pair_rank $a] - [pair_rank $b]}]
+}
+
+proc pair_rank {net} {
+    if {![info exists ::pairs($::current_cell)]} { return 0 }
+    set k 0
+    foreach pair $::pairs($::current_cell) {
+        if {$net in $pair} { return $k }
+        incr k
+    }
+    return $k
+}
+
+proc apart {a b} {
+    if {![info exists ::pairs($::current_cell)]} { return 0 }
+    return [expr {[pair_rank $a] != [pair_rank $b] || [pair_rank $a] == [llength $::pairs($::current_cell)]}]
 }
 
 proc shield_rank {net} {
@@ -384,12 +425,100 @@ proc shield_rank {net} {
 
 proc quiet {net} { return [expr {$net in $::quiet_nets($::current_cell)}] }
 
+# LOCAL RISERS
+# In a slice a net that stays inside the cell meets on a metal4 riser near the middle of its own
+# pins rather than at the rows' end, so its tracks span only its pins. Long parallel tracks
+# gave the latch nodes tens of fF of one-sided coupling, which LVS cannot see.
+set local_cells {cmp_p cmp_n}
+set local_gap 400               ;# local riser spacing
+set riser_spread(cmp_p) 3       ;# keeps q and qb apart from each other, vdd and the clock
+set riser_spread(cmp_n) 3
+
+proc local_risers {nets nets_halves track_y row_geometry row_base} {
+    set taken {}
+    set result [dict create]
+    set groups {}
+    set done {}
+    foreach net $nets {
+        if {$net in $done} continue
+        set partner ""
+        if {[info exists ::pairs($::current_cell)]} {
+            foreach pair $::pairs($::current_cell) {
+                if {$net in $pair} { set partner [lindex $pair [expr {1 - [lsearch -exact $pair $net]}]] }
+            }
+        }
+        if {$partner ne "" && $partner in $nets} {
+            lappend groups [list $net $partner]
+            lappend done $net $partner
+        } else {
+            lappend groups [list $net]
+            lappend done $net
+        }
+    }
+    foreach group $groups {
+        set spans {}
+        foreach net $group {
+            set ys {}
+            foreach key [dict get $nets_halves $net] { lappend ys [dict get $track_y $key] }
+            set xs {}
+            foreach geometry $row_geometry {
+                foreach pin [dict get $geometry pins] {
+                    lassign $pin pin_net x y dir
+                    if {$pin_net eq $net && $dir ne "none"} { lappend xs $x }
+                }
+            }
+            set xs [lsort -integer $xs]
+            lappend spans [list $net [expr {[tcl::mathfunc::min {*}$ys] - 200}] [expr {[tcl::mathfunc::max {*}$ys] + 200}] \
+                [expr {([lindex $xs 0] + [lindex $xs end]) / 2}]]
+        }
+        # a pair's risers stand mirrored about the pair's own axis
+        if {[llength $spans] == 2} {
+            lassign [lindex $spans 0] net_a a1 a2 middle_a
+            lassign [lindex $spans 1] net_b b1 b2 middle_b
+            set axis [expr {($middle_a + $middle_b) / 2 / 10 * 10}]
+            set sign [expr {$middle_a <= $middle_b ? 1 : -1}]
+            set found ""
+            for {set offset [expr {$::local_gap / 2}]} {$offset < 20000 && $found eq ""} {incr offset 10} {
+                set xa [expr {$axis - $sign * $offset}]
+                set xb [expr {$axis + $sign * $offset}]
+                if {[riser_clear $taken $xa $a1 $a2] && [riser_clear $taken $xb $b1 $b2]} { set found [list $xa $xb] }
+            }
+            if {$found eq ""} { error "no place for the local risers of $net_a and $net_b" }
+            lappend taken [list [lindex $found 0] $a1 $a2] [list [lindex $found 1] $b1 $b2]
+            dict set result $net_a [lindex $found 0]
+            dict set result $net_b [lindex $found 1]
+            continue
+        }
+        lassign [lindex $spans 0] net y1 y2 middle
+        set middle [expr {$middle / 10 * 10}]
+        set found ""
+        for {set step 0} {$step < 2000 && $found eq ""} {incr step} {
+            foreach x [list [expr {$middle + 10 * $step}] [expr {$middle - 10 * $step}]] {
+                if {[riser_clear $taken $x $y1 $y2]} { set found $x; break }
+            }
+        }
+        if {$found eq ""} { error "no place for a local riser of $net" }
+        lappend taken [list $found $y1 $y2]
+        dict set result $net $found
+    }
+    return $result
+}
+
+proc riser_clear {taken x y1 y2} {
+    foreach other $taken {
+        lassign $other ox oy1 oy2
+        if {abs($x - $ox) < $::local_gap && $y1 < $oy2 && $oy1 < $y2} { return 0 }
+    }
+    return 1
+}
+
 # CELL BUILD
 # Each row is placed bottom-aligned over its tap strip. Pins leave on metal2 stubs, drains,
 # sources and resistor tops upward and gates, resistor bottoms and taps downward. Each channel
 # between rows holds metal3 tracks, the upper half for pins coming down and the lower half
 # for pins coming up, so no two stubs ever cross. Nets that use more than one half, or leave
-# the cell, meet on a metal4 riser right of the rows.
+# the cell, meet on a metal4 riser right of the rows, except the slices' inner nets, which
+# get local risers.
 proc build_cell {cell} {
     global plan ports caps wire stub mos_gap res_gap cap_gap spread
     set pitch [expr {$::pitch * ([info exists spread($cell)] ? $spread($cell) : 1)}]
@@ -447,6 +576,19 @@ proc build_cell {cell} {
         }
         set placed $shifted
     }
+    # centred rows share one axis
+    if {$cell in $::centred} {
+        set shifted {}
+        foreach list $placed end $row_ends {
+            set moved {}
+            foreach entry $list {
+                lset entry 2 [expr {[lindex $entry 2] + ($row_x1 - $end) / 20 * 10}]
+                lappend moved $entry
+            }
+            lappend shifted $moved
+        }
+        set placed $shifted
+    }
 
     # pins and the nets of each channel half
     set halves [dict create]
@@ -456,11 +598,19 @@ proc build_cell {cell} {
         set top 0
         set bottom 0
         set pins {}
+        set axis [row_axis [lindex $placed $r]]
         foreach entry [lindex $placed $r] {
             lassign $entry part info ox
             lassign [dict get $info bbox] bx1 by1 bx2 by2
             set oy [expr {[lift $info] - $by1}]
             set top [expr {max($top, $by2 - $by1 + [lift $info])}]
+
+            # a single finger right of a centred row's axis has its source first, as its mirror image
+            lassign $part part_kind -> -> -> fingers terminals
+            if {$cell in $::centred && $part_kind eq "mos" && $fingers % 2 && 2 * $ox + $bx1 + $bx2 > 2 * $axis} {
+                lassign $terminals drain gate source body
+                lset part 5 [list $source $gate $drain $body]
+            }
             lappend pins {*}[part_pins $part $info $ox $oy]
         }
         set tap_gap [expr {$kind eq "res" ? 200 : 80}]
@@ -491,7 +641,7 @@ proc build_cell {cell} {
             if {$side eq "a"} { set nets [lreverse $nets] }
             set last ""
             foreach net $nets {
-                if {$last ne "" && ([quiet $net] || [quiet $last])} { set y [expr {$y + $pitch}] }
+                if {$last ne "" && ([quiet $net] || [quiet $last] || [apart $net $last])} { set y [expr {$y + $pitch}] }
                 dict set track_y "$c $side $net" [expr {$y + $wire / 2}]
                 set y [expr {$y + $pitch}]
                 set last $net
@@ -523,19 +673,24 @@ proc build_cell {cell} {
         }
     }
     set riser_nets {}
+    set local_nets {}
     foreach net [lsort -command by_shield [lsort [concat [dict keys $nets_halves] $port_list]]] {
-        if {$net in $riser_nets} continue
-        if {$net in $port_list || $net in $cap_nets || [llength [dict get $nets_halves $net]] > 1} {
+        if {$net in $riser_nets || $net in $local_nets} continue
+        if {$net in $port_list || $net in $cap_nets} {
             lappend riser_nets $net
+        } elseif {[llength [dict get $nets_halves $net]] > 1} {
+            if {$cell in $::local_cells} { lappend local_nets $net } else { lappend riser_nets $net }
         }
     }
+    set local_x [local_risers $local_nets $nets_halves $track_y $row_geometry $row_base]
     set riser_x [dict create]
     set x [expr {$row_x1 + 300}]
     set last ""
+    set riser_pitch [expr {$pitch * ([info exists ::riser_spread($cell)] ? $::riser_spread($cell) : 1)}]
     foreach net $riser_nets {
-        if {$last ne "" && ([quiet $net] || [quiet $last])} { incr x $pitch }
+        if {$last ne "" && ([quiet $net] || [quiet $last])} { incr x $riser_pitch }
         dict set riser_x $net $x
-        incr x $pitch
+        incr x $riser_pitch
         set last $net
     }
     set risers_end $x
@@ -583,12 +738,20 @@ proc build_cell {cell} {
 
     # tracks
     set riser_span [dict create]
+    set local_span [dict create]
     dict for {key xs} $spans {
         lassign $key c side net
         set ty [dict get $track_y $key]
         set x1 [tcl::mathfunc::min {*}$xs]
         set x2 [tcl::mathfunc::max {*}$xs]
-        if {[dict exists $riser_x $net]} {
+        if {[dict exists $local_x $net]} {
+            set x [dict get $local_x $net]
+            set x1 [expr {min($x1, $x)}]
+            set x2 [expr {max($x2, $x)}]
+            paint_box metal3 [expr {$x1 - 30}] [expr {$ty - 30}] [expr {$x2 + 30}] [expr {$ty + 30}]
+            paint_box via3 [expr {$x - 20}] [expr {$ty - 20}] [expr {$x + 20}] [expr {$ty + 20}]
+            dict lappend local_span $net $ty
+        } elseif {[dict exists $riser_x $net]} {
             set x2 [dict get $riser_x $net]
             paint_box metal3 [expr {$x1 - 30}] [expr {$ty - 30}] [expr {$x2 + 30}] [expr {$ty + 30}]
             paint_box via3 [expr {$x2 - 20}] [expr {$ty - 20}] [expr {$x2 + 20}] [expr {$ty + 20}]
@@ -596,6 +759,11 @@ proc build_cell {cell} {
         } else {
             paint_box metal3 [expr {$x1 - 30}] [expr {$ty - 30}] [expr {$x2 + 30}] [expr {$ty + 30}]
         }
+    }
+
+    dict for {net ys} $local_span {
+        set x [dict get $local_x $net]
+        paint_box metal4 [expr {$x - 30}] [expr {[tcl::mathfunc::min {*}$ys] - 30}] [expr {$x + 30}] [expr {[tcl::mathfunc::max {*}$ys] + 30}]
     }
 
     # caps right of the risers, each with its plate straps back to the risers
