@@ -100,7 +100,9 @@ save xcore.xslice8.oa xcore.xslice8.ob xcore.xslice9.oa xcore.xslice9.ob
 set tags = ( "6_338" "6_525" "7_563" "8_600" "9_863" )
 set thresholds = ( 1 6 7 8 15 )
 set shifts = ( -5 0 0 0 6 )
-set slices = ( xcore.xslice6 xcore.xslice6 xcore.xslice7 xcore.xslice8 xcore.xslice9 )
+* Whole net names, because signoff maps the drawn core's inner nets only where they are written out.
+set outputs_a = ( xcore.xslice6.oa xcore.xslice6.oa xcore.xslice7.oa xcore.xslice8.oa xcore.xslice9.oa )
+set outputs_b = ( xcore.xslice6.ob xcore.xslice6.ob xcore.xslice7.ob xcore.xslice8.ob xcore.xslice9.ob )
 set outputs = ( t6 t6 t7 t8 t9 )
 set complements = ( xcore.t6_b xcore.t6_b xcore.t7_b xcore.t8_b xcore.t9_b )
 set clocks = ( cmpp cmpp cmpp cmpn cmpn )
@@ -212,7 +214,7 @@ foreach c 1 2 3 4 5
     end
     if role gt 0
       let t_hold = 2n + (done - 1) * 4n
-      let spread = v($slices[$c].oa) - v($slices[$c].ob)
+      let spread = v($outputs_a[$c]) - v($outputs_b[$c])
       let spread_size = abs(spread)
       meas tran t_clock when v($clocks[$c])=$&half $evaluate[$c]=1 td=$&t_hold
       meas tran t_release when v($clocks[$c])=$&half $release[$c]=1 td=$&t_clock

@@ -1,7 +1,8 @@
 core_decisions: the drawn core's four slices decide with the held input 10 mV from their own taps
 
 .include ../build/netlist/clkgen.spice
-.param lsb=0.0375 offset=0.01
+.include ../build/netlist/ladder.spice
+.param lsb={(vrefp - vrefn) / 16} offset=0.01
 .csparam vrefn={vrefn} lsb={lsb} offset={offset} vdd={vdd}
 
 * SUPPLIES
@@ -26,14 +27,13 @@ Vin vin_src 0 PWL(0 {vrefn}
 Rin vin_src vin 50
 
 * TAPS
-Vtap6 tap6_src 0 {vrefn + 6 * lsb}
-Vtap7 tap7_src 0 {vrefn + 7 * lsb}
-Vtap8 tap8_src 0 {vrefn + 8 * lsb}
-Vtap9 tap9_src 0 {vrefn + 9 * lsb}
-Rtap6 tap6_src tap6 100
-Rtap7 tap7_src tap7 100
-Rtap8 tap8_src tap8 100
-Rtap9 tap9_src tap9 100
+* The rest of the ladder feeds taps 6 and 9 from the bench reference, and taps 7 and 8 are reached
+* only through the core's own segments, as in the converter.
+Vrefp vrefp_src 0 {vrefp}
+Rrefp vrefp_src vrefp 10
+Vrefn vrefn_src 0 {vrefn}
+Rrefn vrefn_src vrefn 10
+Xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vss ladder
 
 * DEVICE UNDER TEST
 Xcore vin vh trk trk_b cmpn cmpp tap6 tap7 tap8 tap9 t6 t7 t8 t9 vdd vss core

@@ -11,10 +11,11 @@ ped_kick: pedestal and comparator kickback on the hold node at DC inputs
 .param vin_dc=0.6
 
 * CONVERTER FRONT END
-* The clock generator, the core, the ladder and the other eleven slices, as in dauflash_analog.
-* The comparator clock nets are ports, so the reset harness can hold the slices apart from the
-* generator's outputs.
-.subckt front vin vh cmpp_slices cmpn_slices cmpp cmpn vdd vss
+* The clock generator, the ladder and the other eleven slices, as in dauflash_analog. The core is
+* placed beside each harness at the top level, because signoff maps the drawn core's inner nets
+* only for an instance at the top. The comparator clock nets are ports, so the reset harness can
+* hold the slices apart from the generator's outputs.
+.subckt front vin vh cmpp_slices cmpn_slices cmpp cmpn trk trk_b tap6 tap7 tap8 tap9 t6 t7 t8 t9 vdd vss
 Vclock clock_src 0 pulse({vdd} 0 2n 125p 125p 1.875n 4n)
 Rclock clock_src clk 50
 Vrefp vrefp_src 0 {vrefp}
@@ -22,7 +23,6 @@ Rrefp vrefp_src vrefp 10
 Vrefn vrefn_src 0 {vrefn}
 Rrefn vrefn_src vrefn 10
 Xclkgen clk trk trk_b cmpn cmpp enc_clk vdd vss clkgen
-Xcore vin vh trk trk_b cmpn_slices cmpp_slices tap6 tap7 tap8 tap9 t6 t7 t8 t9 vdd vss core
 Xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vss ladder
 Xslice1 vh tap1 cmpp_slices t1 t1_b vdd vss cmp_p
 Xslice2 vh tap2 cmpp_slices t2 t2_b vdd vss cmp_p
@@ -111,14 +111,20 @@ Vss vss 0 0
 * CLOCKED HARNESS
 Vin_clocked in_clocked_src 0 {vin_dc}
 Rin_clocked in_clocked_src vin_clocked 50
-Xclocked vin_clocked vh_clocked cmpp_clocked cmpn_clocked cmpp_clocked cmpn_clocked vdd vss front
+Xclocked vin_clocked vh_clocked cmpp_clocked cmpn_clocked cmpp_clocked cmpn_clocked trk_clocked trk_b_clocked
++ tap6_clocked tap7_clocked tap8_clocked tap9_clocked t6_clocked t7_clocked t8_clocked t9_clocked vdd vss front
+Xcore_clocked vin_clocked vh_clocked trk_clocked trk_b_clocked cmpn_clocked cmpp_clocked tap6_clocked tap7_clocked
++ tap8_clocked tap9_clocked t6_clocked t7_clocked t8_clocked t9_clocked vdd vss core
 
 * RESET HARNESS
 * Every slice's clock pin is held at its reset level by a kit inverter, and the generator drives the
 * load bank instead, so this harness gives the pedestal alone with the same clock edges.
 Vin_reset in_reset_src 0 {vin_dc}
 Rin_reset in_reset_src vin_reset 50
-Xreset vin_reset vh_reset cmpp_held cmpn_held cmpp_bank cmpn_bank vdd vss front
+Xreset vin_reset vh_reset cmpp_held cmpn_held cmpp_bank cmpn_bank trk_reset trk_b_reset
++ tap6_reset tap7_reset tap8_reset tap9_reset t6_reset t7_reset t8_reset t9_reset vdd vss front
+Xcore_reset vin_reset vh_reset trk_reset trk_b_reset cmpn_held cmpp_held tap6_reset tap7_reset
++ tap8_reset tap9_reset t6_reset t7_reset t8_reset t9_reset vdd vss core
 Xhold_p cmpp_held vss vdd vss sg13g2_inv_8
 Xhold_n cmpn_held vdd vdd vss sg13g2_inv_8
 Xbank cmpp_bank cmpn_bank vdd vss load_bank
@@ -127,14 +133,16 @@ Xbank cmpp_bank cmpn_bank vdd vss load_bank
 set num_threads=1
 save vdd vh_clocked vh_reset cmpp_clocked cmpn_clocked
 save xclocked.xslice1.oa xclocked.xslice1.ob xclocked.xslice4.oa xclocked.xslice4.ob
-save xclocked.xcore.xslice8.oa xclocked.xcore.xslice8.ob xclocked.xslice12.oa xclocked.xslice12.ob
+save xcore_clocked.xslice8.oa xcore_clocked.xslice8.ob xclocked.xslice12.oa xclocked.xslice12.ob
 save xclocked.xslice15.oa xclocked.xslice15.ob
 
 * Each input is read against the slice whose threshold is nearest to it. Results are kept in
 * shell variables, because every tran opens a new plot and vectors of the last one go out of scope.
 set levels = ( 0.3 0.3375 0.45 0.6 0.75 0.8625 0.9 )
 set tags = ( 300 338 450 600 750 863 900 )
-set slices = ( xclocked.xslice1 xclocked.xslice1 xclocked.xslice4 xclocked.xcore.xslice8 xclocked.xslice12 xclocked.xslice15 xclocked.xslice15 )
+* Whole net names, because signoff maps the drawn core's inner nets only where they are written out.
+set outputs_a = ( xclocked.xslice1.oa xclocked.xslice1.oa xclocked.xslice4.oa xcore_clocked.xslice8.oa xclocked.xslice12.oa xclocked.xslice15.oa xclocked.xslice15.oa )
+set outputs_b = ( xclocked.xslice1.ob xclocked.xslice1.ob xclocked.xslice4.ob xcore_clocked.xslice8.ob xclocked.xslice12.ob xclocked.xslice15.ob xclocked.xslice15.ob )
 set clocks = ( cmpp_clocked cmpp_clocked cmpp_clocked cmpn_clocked cmpn_clocked cmpn_clocked cmpn_clocked )
 set edges = ( fall fall fall rise rise rise rise )
 set worst = 0
@@ -159,7 +167,7 @@ repeat 7
   meas tran tracked find v(vh_clocked) at=6.0n
   meas tran tracked_reset find v(vh_reset) at=6.0n
   meas tran t_clock when v($clocks[$k])=$&half $edges[$k]=1 td=6.0n
-  let spread = abs(v($slices[$k].oa) - v($slices[$k].ob))
+  let spread = abs(v($outputs_a[$k]) - v($outputs_b[$k]))
 
 * A slice with its threshold on the input may not regenerate, so it is read 1.5 ns after its clock.
   let peak = -1
