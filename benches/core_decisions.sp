@@ -40,12 +40,12 @@ Xcore vin vh trk trk_b cmpn cmpp tap6 tap7 tap8 tap9 t6 t7 t8 t9 vdd vss core
 
 .control
 set num_threads=1
-save v(vh) v(tap6) v(tap7) v(tap8) v(tap9) v(t6) v(t7) v(t8) v(t9)
-tran 5p 36.2n
+save v(cmpp) v(cmpn) v(vh) v(tap6) v(tap7) v(tap8) v(tap9) v(t6) v(t7) v(t8) v(t9)
+tran 5p 38n
 
 * DECISIONS
-* Every period's outputs are read at 3.9 ns, about 1.45 ns after the comparator clock and so
-* inside the specification's 1.5 ns decision time, and before the next track.
+* Every slice's output is read 1.5 ns, the specification's decision time, after its own comparator
+* clock edge. The SR latch holds it until the next decision.
 let levels = vector(9)
 let levels[1] = vrefn + 6 * lsb + offset
 let levels[2] = vrefn + 6 * lsb - offset
@@ -60,13 +60,24 @@ let read_failures = 0
 let own_margin_mv = 1000
 let k = 1
 while k < 9
-  let t_read = 4e-9 * k + 3.9e-9
   let t_hold = 4e-9 * k + 2.5e-9
+  let t_period = 4e-9 * k + 2e-9
+  let half = vdd / 2
+  let t_cmpp = -1
+  let t_cmpn = -1
+  meas tran t_cmpp when v(cmpp)=$&half fall=1 td=$&t_period
+  meas tran t_cmpn when v(cmpn)=$&half rise=1 td=$&t_period
   let level = levels[k]
   foreach slice 6 7 8 9
     let tap = vrefn + $slice * lsb
+    let t_read = t_cmpn + 1.5e-9
+    if $slice < 8
+      let t_read = t_cmpp + 1.5e-9
+    end
     let out = -1
-    meas tran out find v(t$slice) at=$&t_read
+    if t_cmpp > 0 & t_cmpn > 0
+      meas tran out find v(t$slice) at=$&t_read
+    end
     let vh_held = -1
     meas tran vh_held find v(vh) at=$&t_hold
     if out < -0.5 | vh_held < -0.5
