@@ -6,7 +6,8 @@ S {}
 E {}
 T {Unit inverter: nmos 0.5u, pmos 1.0u, L = 0.13u. Sizes below are in units.} 0 -400 0 0 0.3 0.3 {}
 T {trk_b leads trk by one 3x stage, so the hold edge is set by trk_b rising and the track phase starts with both off for about 25 ps.} 0 -370 0 0 0.3 0.3 {}
-T {The comparator clocks trail the hold edge by three 2x stages plus their drivers, about 0.2 ns at tt.} 0 -340 0 0 0.3 0.3 {}
+T {The comparator clocks trail the hold edge by about 0.53 ns at tt, so the preamplifiers have settled when the latches start.} 0 -340 0 0 0.3 0.3 {}
+T {cmpp and cmpn split at del_2 and each passes three stages, a pass gate and two inverters or three inverters, with equal loads.} 0 -310 0 0 0.3 0.3 {}
 C {devices/ipin.sym} 0 -280 0 0 {name=p_clk lab=clk}
 C {devices/opin.sym} 0 -260 0 0 {name=p_trk lab=trk}
 C {devices/opin.sym} 0 -240 0 0 {name=p_trk_b lab=trk_b}
@@ -80,7 +81,7 @@ C {devices/lab_pin.sym} 220 460 0 1 {name=l_del1_5 lab=vss}
 C {devices/lab_pin.sym} 220 490 0 1 {name=l_del1_6 lab=vss}
 C {devices/lab_pin.sym} 180 340 0 0 {name=l_del1_7 lab=clk_p}
 C {devices/lab_pin.sym} 180 460 0 0 {name=l_del1_8 lab=clk_p}
-T {2x delay stages put the comparator clocks behind the hold edge} 140 520 0 0 0.2 0.2 {}
+T {2x stages of the comparator clock delay} 140 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 340 0 0 {name=MP_del2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 460 0 0 {name=MN_del2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 310 0 1 {name=l_del2_1 lab=vdd}
@@ -89,8 +90,8 @@ C {devices/lab_pin.sym} 420 370 0 1 {name=l_del2_3 lab=del_2}
 C {devices/lab_pin.sym} 420 430 0 1 {name=l_del2_4 lab=del_2}
 C {devices/lab_pin.sym} 420 460 0 1 {name=l_del2_5 lab=vss}
 C {devices/lab_pin.sym} 420 490 0 1 {name=l_del2_6 lab=vss}
-C {devices/lab_pin.sym} 380 340 0 0 {name=l_del2_7 lab=del_1}
-C {devices/lab_pin.sym} 380 460 0 0 {name=l_del2_8 lab=del_1}
+C {devices/lab_pin.sym} 380 340 0 0 {name=l_del2_7 lab=slow_2}
+C {devices/lab_pin.sym} 380 460 0 0 {name=l_del2_8 lab=slow_2}
 T {2x} 340 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 340 0 0 {name=MP_del3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 460 0 0 {name=MN_del3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -133,8 +134,8 @@ C {devices/lab_pin.sym} 820 770 0 1 {name=l_cmpppre_3 lab=cmpp_pre}
 C {devices/lab_pin.sym} 820 830 0 1 {name=l_cmpppre_4 lab=cmpp_pre}
 C {devices/lab_pin.sym} 820 860 0 1 {name=l_cmpppre_5 lab=vss}
 C {devices/lab_pin.sym} 820 890 0 1 {name=l_cmpppre_6 lab=vss}
-C {devices/lab_pin.sym} 780 740 0 0 {name=l_cmpppre_7 lab=del_2}
-C {devices/lab_pin.sym} 780 860 0 0 {name=l_cmpppre_8 lab=del_2}
+C {devices/lab_pin.sym} 780 740 0 0 {name=l_cmpppre_7 lab=cmpp_mid}
+C {devices/lab_pin.sym} 780 860 0 0 {name=l_cmpppre_8 lab=cmpp_mid}
 T {4x} 740 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 740 0 0 {name=MP_cmpp l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 860 0 0 {name=MN_cmpp l=0.13u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -180,3 +181,67 @@ C {devices/lab_pin.sym} 620 890 0 1 {name=l_enc3_6 lab=vss}
 C {devices/lab_pin.sym} 580 740 0 0 {name=l_enc3_7 lab=enc_2}
 C {devices/lab_pin.sym} 580 860 0 0 {name=l_enc3_8 lab=enc_2}
 T {4x: the encoder's clock buffer} 540 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 340 0 0 {name=MP_slow1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 460 0 0 {name=MN_slow1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 310 0 1 {name=l_slow1_1 lab=vdd}
+C {devices/lab_pin.sym} 1420 340 0 1 {name=l_slow1_2 lab=vdd}
+C {devices/lab_pin.sym} 1420 370 0 1 {name=l_slow1_3 lab=slow_1}
+C {devices/lab_pin.sym} 1420 430 0 1 {name=l_slow1_4 lab=slow_1}
+C {devices/lab_pin.sym} 1420 460 0 1 {name=l_slow1_5 lab=vss}
+C {devices/lab_pin.sym} 1420 490 0 1 {name=l_slow1_6 lab=vss}
+C {devices/lab_pin.sym} 1380 340 0 0 {name=l_slow1_7 lab=del_1}
+C {devices/lab_pin.sym} 1380 460 0 0 {name=l_slow1_8 lab=del_1}
+T {Slow stages at L = 0.5 um: about 0.18 ns each at tt, the bulk of the comparator clock delay} 1340 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 340 0 0 {name=MP_slow2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 460 0 0 {name=MN_slow2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 310 0 1 {name=l_slow2_1 lab=vdd}
+C {devices/lab_pin.sym} 1620 340 0 1 {name=l_slow2_2 lab=vdd}
+C {devices/lab_pin.sym} 1620 370 0 1 {name=l_slow2_3 lab=slow_2}
+C {devices/lab_pin.sym} 1620 430 0 1 {name=l_slow2_4 lab=slow_2}
+C {devices/lab_pin.sym} 1620 460 0 1 {name=l_slow2_5 lab=vss}
+C {devices/lab_pin.sym} 1620 490 0 1 {name=l_slow2_6 lab=vss}
+C {devices/lab_pin.sym} 1580 340 0 0 {name=l_slow2_7 lab=slow_1}
+C {devices/lab_pin.sym} 1580 460 0 0 {name=l_slow2_8 lab=slow_1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 740 0 0 {name=MN_tg l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 710 0 1 {name=l_tgn_d lab=cmpp_mid}
+C {devices/lab_pin.sym} 1380 740 0 0 {name=l_tgn_g lab=vdd}
+C {devices/lab_pin.sym} 1420 770 0 1 {name=l_tgn_s lab=del_2}
+C {devices/lab_pin.sym} 1420 740 0 1 {name=l_tgn_b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 860 0 0 {name=MP_tg l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 830 0 1 {name=l_tgp_d lab=cmpp_mid}
+C {devices/lab_pin.sym} 1380 860 0 0 {name=l_tgp_g lab=vss}
+C {devices/lab_pin.sym} 1420 890 0 1 {name=l_tgp_s lab=del_2}
+C {devices/lab_pin.sym} 1420 860 0 1 {name=l_tgp_b lab=vdd}
+T {Pass gate, always on, in place of the inverter del_3 of the cmpn path, so both clocks keep the same depth with opposite polarity} 1340 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 740 0 0 {name=MP_keepn l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 860 0 0 {name=MN_keepn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 710 0 1 {name=l_keepn_1 lab=vdd}
+C {devices/lab_pin.sym} 1720 740 0 1 {name=l_keepn_2 lab=vdd}
+C {devices/lab_pin.sym} 1720 770 0 1 {name=l_keepn_3 lab=del_3}
+C {devices/lab_pin.sym} 1720 830 0 1 {name=l_keepn_4 lab=del_3}
+C {devices/lab_pin.sym} 1720 860 0 1 {name=l_keepn_5 lab=vss}
+C {devices/lab_pin.sym} 1720 890 0 1 {name=l_keepn_6 lab=vss}
+C {devices/lab_pin.sym} 1680 740 0 0 {name=l_keepn_7 lab=cmpp_mid}
+C {devices/lab_pin.sym} 1680 860 0 0 {name=l_keepn_8 lab=cmpp_mid}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 740 0 0 {name=MP_keepp l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 860 0 0 {name=MN_keepp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1920 710 0 1 {name=l_keepp_1 lab=vdd}
+C {devices/lab_pin.sym} 1920 740 0 1 {name=l_keepp_2 lab=vdd}
+C {devices/lab_pin.sym} 1920 770 0 1 {name=l_keepp_3 lab=cmpp_mid}
+C {devices/lab_pin.sym} 1920 830 0 1 {name=l_keepp_4 lab=cmpp_mid}
+C {devices/lab_pin.sym} 1920 860 0 1 {name=l_keepp_5 lab=vss}
+C {devices/lab_pin.sym} 1920 890 0 1 {name=l_keepp_6 lab=vss}
+C {devices/lab_pin.sym} 1880 740 0 0 {name=l_keepp_7 lab=del_3}
+C {devices/lab_pin.sym} 1880 860 0 0 {name=l_keepp_8 lab=del_3}
+T {Weak cross-coupled pair: pulls cmpp_mid and del_3 into step at every edge} 1840 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 740 0 0 {name=MP_cmppload l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 860 0 0 {name=MN_cmppload l=0.13u w=.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 710 0 1 {name=l_cmppload_1 lab=vdd}
+C {devices/lab_pin.sym} 1220 740 0 1 {name=l_cmppload_2 lab=vdd}
+C {devices/lab_pin.sym} 1220 770 0 1 {name=l_cmppload_3 lab=cmpp_load}
+C {devices/lab_pin.sym} 1220 830 0 1 {name=l_cmppload_4 lab=cmpp_load}
+C {devices/lab_pin.sym} 1220 860 0 1 {name=l_cmppload_5 lab=vss}
+C {devices/lab_pin.sym} 1220 890 0 1 {name=l_cmppload_6 lab=vss}
+C {devices/lab_pin.sym} 1180 740 0 0 {name=l_cmppload_7 lab=cmpp}
+C {devices/lab_pin.sym} 1180 860 0 0 {name=l_cmppload_8 lab=cmpp}
+T {1x load on cmpp, as enc_1 loads cmpn} 1140 920 0 0 0.2 0.2 {}

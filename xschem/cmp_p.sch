@@ -6,7 +6,7 @@ S {}
 E {}
 T {PMOS-input static preamplifier into a PMOS-input StrongARM with a NAND SR latch behind matched inverters} -600 -1200 0 0 0.3 0.3 {}
 T {The latch evaluates while clkb is low. q is 1 when inp is above inn, and holds through reset} -600 -1170 0 0 0.3 0.3 {}
-T {The preamplifier's loads go to vss, so the latch's pair sees about 1 V of Vsg at every slice} -600 -1140 0 0 0.3 0.3 {}
+T {The preamplifier's loads go to vss, so the latch's pair sees about 0.8 V of Vsg at every slice} -600 -1140 0 0 0.3 0.3 {}
 T {RB sets the current of the diode MB from vdd and MP0 mirrors it. The bias is passive, so there is no start-up state} -600 -1110 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -600 -900 0 0 {name=p0 lab=inp}
 C {devices/ipin.sym} -600 -870 0 0 {name=p1 lab=inn}
@@ -31,22 +31,22 @@ C {devices/lab_pin.sym} -20 -500 0 1 {name=l_MP0_g lab=pbias}
 C {devices/lab_pin.sym} 20 -470 0 1 {name=l_MP0_d lab=ptail}
 C {devices/lab_pin.sym} 20 -500 0 1 {name=l_MP0_b lab=vdd}
 T {Tail: four times the diode, about 24 uA at tt. Wide, so it stays saturated with little drop at ss_cold and 0.5625 V} 60 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MP1 l=0.3u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MP1 l=0.3u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l_MP1_s lab=ptail}
 C {devices/lab_pin.sym} -20 -300 0 1 {name=l_MP1_g lab=inp}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l_MP1_d lab=pn}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l_MP1_b lab=vdd}
-T {Preamplifier pair in weak inversion: WL 1.8 um2 for 2.3 mV pair sigma. Body on vdd, because a well on the tail adds a slow pole there} 60 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MP2 l=0.3u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Preamplifier pair in weak inversion: WL 3.6 um2 for 1.6 mV pair sigma, and the width raises gm/Id. Body on vdd, because a well on the tail adds a slow pole there} 60 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MP2 l=0.3u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l_MP2_s lab=ptail}
 C {devices/lab_pin.sym} -20 -100 0 1 {name=l_MP2_g lab=inn}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l_MP2_d lab=pp}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l_MP2_b lab=vdd}
-C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=RL1 w=1e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=RL1 w=1e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 70 0 1 {name=l_RL1_p lab=pn}
 C {devices/lab_pin.sym} 0 130 0 1 {name=l_RL1_m lab=vss}
-T {Loads about 10 kohm: outputs near 0.12 V, gain about 1.3. 1 um wide, as narrow rppd loads mismatch by several mV} 60 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 -900 0 0 {name=RL2 w=1e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Loads about 21 kohm: gain about 4 at the same current, outputs near 0.25 V. Same loads as cmp_n, so both groups lag vh by about 0.33 ns} 60 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 -900 0 0 {name=RL2 w=1e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 -930 0 1 {name=l_RL2_p lab=pp}
 C {devices/lab_pin.sym} 400 -870 0 1 {name=l_RL2_m lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -700 0 0 {name=MT l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} 420 -530 0 1 {name=l_M1_s lab=tail}
 C {devices/lab_pin.sym} 380 -500 0 1 {name=l_M1_g lab=pp}
 C {devices/lab_pin.sym} 420 -470 0 1 {name=l_M1_d lab=da}
 C {devices/lab_pin.sym} 420 -500 0 1 {name=l_M1_b lab=vdd}
-T {Latch pair: 2u x 0.2u trades its offset against the load on the preamplifier's output} 460 -460 0 0 0.2 0.2 {}
+T {Latch pair: 2u x 0.2u trades its offset against the load on the preamplifier's output. 1.34u x 0.3u at the same area gave no lower offset} 460 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=M2 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -330 0 1 {name=l_M2_s lab=tail}
 C {devices/lab_pin.sym} 380 -300 0 1 {name=l_M2_g lab=pn}
