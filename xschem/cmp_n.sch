@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 20 -100 0 1 {name=l_MN2_b lab=vss}
 C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=RL1 w=1e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 70 0 1 {name=l_RL1_p lab=vdd}
 C {devices/lab_pin.sym} 0 130 0 1 {name=l_RL1_m lab=nn}
-T {Loads about 21 kohm: gain about 5, outputs near vdd - 0.3 V. Same loads as cmp_p, so both groups lag vh by about 0.33 ns} 60 140 0 0 0.2 0.2 {}
+T {Loads about 21 kohm: gain about 5, outputs near vdd - 0.3 V. The output time constant, about 0.33 ns, is close to cmp_p's} 60 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -900 0 0 {name=RL2 w=1e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 -930 0 1 {name=l_RL2_p lab=vdd}
 C {devices/lab_pin.sym} 400 -870 0 1 {name=l_RL2_m lab=np}
