@@ -55,13 +55,13 @@ C {devices/lab_pin.sym} 380 -700 0 1 {name=l_MT_g lab=clk}
 C {devices/lab_pin.sym} 420 -670 0 1 {name=l_MT_s lab=vss}
 C {devices/lab_pin.sym} 420 -700 0 1 {name=l_MT_b lab=vss}
 T {Latch tail switch} 460 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -500 0 0 {name=M1 l=0.3u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -500 0 0 {name=M1 l=0.3u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -530 0 1 {name=l_M1_d lab=da}
 C {devices/lab_pin.sym} 380 -500 0 1 {name=l_M1_g lab=np}
 C {devices/lab_pin.sym} 420 -470 0 1 {name=l_M1_s lab=tail}
 C {devices/lab_pin.sym} 420 -500 0 1 {name=l_M1_b lab=vss}
-T {Latch pair: 2.5u x 0.3u. Larger pairs kick the preamplifier outputs hard enough to put 0.65 fC on vh at ff_cold} 460 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=M2 l=0.3u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Latch pair: small, because its Cgs kicks the 21 kohm preamplifier outputs and, through the pair's Cgd, vh. The preamplifier's gain of 5 hides its mismatch} 460 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=M2 l=0.3u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -330 0 1 {name=l_M2_d lab=db}
 C {devices/lab_pin.sym} 380 -300 0 1 {name=l_M2_g lab=nn}
 C {devices/lab_pin.sym} 420 -270 0 1 {name=l_M2_s lab=tail}
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 420 -130 0 1 {name=l_M3_d lab=oa}
 C {devices/lab_pin.sym} 380 -100 0 1 {name=l_M3_g lab=ob}
 C {devices/lab_pin.sym} 420 -70 0 1 {name=l_M3_s lab=da}
 C {devices/lab_pin.sym} 420 -100 0 1 {name=l_M3_b lab=vss}
-T {Cross-coupled NMOS of the latch: WL 0.9 um2, because its mismatch reaches the input with little gain in front} 460 -60 0 0 0.2 0.2 {}
+T {Cross-coupled NMOS of the latch: WL 0.9 um2, kept from the first cut. Its mismatch reaches the input divided by the preamplifier gain} 460 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=M4 l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 70 0 1 {name=l_M4_d lab=ob}
 C {devices/lab_pin.sym} 380 100 0 1 {name=l_M4_g lab=oa}
@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 820 -930 0 1 {name=l_M5_s lab=vdd}
 C {devices/lab_pin.sym} 780 -900 0 1 {name=l_M5_g lab=ob}
 C {devices/lab_pin.sym} 820 -870 0 1 {name=l_M5_d lab=oa}
 C {devices/lab_pin.sym} 820 -900 0 1 {name=l_M5_b lab=vdd}
-T {Cross-coupled PMOS of the latch: WL 0.6 um2 for the same reason} 860 -860 0 0 0.2 0.2 {}
+T {Cross-coupled PMOS of the latch: WL 0.6 um2, kept from the first cut} 860 -860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -700 0 0 {name=M6 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -730 0 1 {name=l_M6_s lab=vdd}
 C {devices/lab_pin.sym} 780 -700 0 1 {name=l_M6_g lab=oa}
