@@ -109,9 +109,10 @@ let hold = vector(4) * 0
 * The metric is ob - oa of the slice under test a fixed time after its clock, the time at which
 * the common mode of oa and ob had moved a quarter of the supply in the first run. It has the sign
 * of the decision and is close to linear within tens of millivolts of the trip point, so the search
-* needs four transients where bisection needs ten.
+* needs four or five transients where bisection needs ten.
 let run = 0
-while run lt 4
+let settled = 0
+while run lt 5 and settled = 0
   if run ge 0
     foreach s 1 2 3 4
       let index = $s - 1
@@ -156,6 +157,9 @@ while run lt 4
   let last_metric = metrics * 1
   let point = next * 1
   let run = run + 1
+  if run gt 1 and vecmax(abs(point - last_point)) lt 1e-4
+    let settled = 1
+  end
 end
 let last_step_mv = abs(point - last_point) * 1000
 print last_step_mv

@@ -245,3 +245,5 @@ C {devices/lab_pin.sym} 1220 890 0 1 {name=l_cmppload_6 lab=vss}
 C {devices/lab_pin.sym} 1180 740 0 0 {name=l_cmppload_7 lab=cmpp}
 C {devices/lab_pin.sym} 1180 860 0 0 {name=l_cmppload_8 lab=cmpp}
 T {1x load on cmpp, as enc_1 loads cmpn} 1140 920 0 0 0.2 0.2 {}
+T {Slow stage} 1540 520 0 0 0.2 0.2 {}
+T {Keeper, cmpp_mid to del_3} 1640 960 0 0 0.2 0.2 {}

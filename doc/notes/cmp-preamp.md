@@ -4,16 +4,16 @@ Each slice has a static differential preamplifier between its inputs (vh and the
 the StrongARM latch. The latch's kick lands on the preamplifier's outputs, and only the small Cgd
 of the preamplifier pair carries it back to vh and the tap, so the kick replicas are gone.
 
-- `cmp_p` has a PMOS pair with rppd loads to vss. Its outputs sit near 0.12 V, so the PMOS latch
-  pair has about 1 V of Vsg at every slice and corner.
-- `cmp_n` has an NMOS pair with rppd loads to vdd. Its outputs sit about 0.13 V below vdd.
+- `cmp_p` has a PMOS pair with rppd loads to vss. Its outputs sit near 0.27 V at tt, so the PMOS
+  latch pair has about 0.8 V of Vsg.
+- `cmp_n` has an NMOS pair with rppd loads to vdd. Its outputs sit about 0.3 V below vdd.
 - The bias is passive. An rppd resistor sets the current of a diode-connected device and the tail
   mirrors it four times. There is no second operating point, so there is no start-up hazard.
 - The pair runs in weak inversion and only needs small-signal gain, so it still works at ss_cold
   with the little headroom left across its tail at 0.5625 V.
-- The gain is only 1.3 (PMOS) to 1.9 (NMOS), because the output pole has to settle within about
-  0.4 ns of the hold edge. The latch's pair and cross-coupled devices are therefore sized for
-  offset as well as speed.
+- The gain comes from the loads at the first cut's current. The longer output time constant
+  delays every slice's sampling instant alike, and the comparator clocks come about 0.53 ns after
+  the hold edge (tt), so the preamplifiers have settled when the latches start.
 
 ## Ports
 
@@ -24,41 +24,73 @@ of the preamplifier pair carries it back to vh and the tap, so the kick replicas
 
 q is 1 when inp is above inn at the decision, and q and qb hold through reset.
 
+## Sizes
+
+| Device | cmp_p first cut | cmp_p | cmp_n first cut | cmp_n |
+|---|---|---|---|---|
+| Preamplifier pair | 6u x 0.3u | 12u x 0.3u | 8u x 0.4u | 16u x 0.4u |
+| Loads (rppd, 1 um wide) | 40 um, 10 kohm | 86 um, 22 kohm | 32 um, 8 kohm | 80 um, 21 kohm |
+| Latch pair | 2u x 0.2u | 1u x 0.2u | 2.5u x 0.3u | 1.25u x 0.3u |
+
+Bias, tail, cross-coupled devices, resets, inverters and SR latches are as in the first cut.
+
+## How the offset was brought down
+
+The first cut's offset was mostly the latch's own mismatch divided by a gain of 1.3 to 1.9. We
+ran the offset decks with the scratch copies of the cells, 30 fixed seeds, tt, schematic, and
+switched the mismatch of device groups off to see where the offset came from.
+
+- Doubling the loads at the same current raised the gain to about 3 (PMOS) and 4.5 (NMOS) and
+  brought the sigma to 4.55 mV (PMOS) and 4.42 mV (NMOS).
+- With the PMOS loads doubled, the pair alone gave 2.48 mV and everything behind it 2.88 mV. The
+  latch pair gave 1.58 mV, the cross-coupled PMOS 0.89 mV, the cross-coupled NMOS 1.17 mV, the
+  loads 0.27 mV and the inverters, resets and SR latch 0.53 mV.
+- In the NMOS slice the pair alone gave 3.43 mV and the rest 1.83 mV, so the pair had to grow.
+- Doubling both pairs gave 3.48 mV (PMOS) and 3.40 mV (NMOS). The wider pair also raised the gain,
+  to about 4 and 5, because it runs deeper in weak inversion.
+- Longer latch devices at the same area (PMOS 1.34u x 0.3u, NMOS 1.9u x 0.4u, cross-coupled devices
+  likewise) gave 3.62 mV and 3.54 mV, no better within the spread of 30 samples, so we kept
+  the lengths.
+- The latch pairs were then halved to cut the kick (see Latch pair kicking through the
+  high-impedance preamplifier outputs), which cost about 0.2 mV.
+
 ## Results
 
-These figures are from the first preamplifier cut, before the pair-drain reset and the matched
-inverters of *Decision that depends on the previous one*, with `cmp_decide` on single slices. The
-figures of the cells as they are now, on the core's slices and with 30 offset samples, are in the
-README's results table. All figures are schematic. Window charge is the charge drawn from vh or the tap between the
-comparator clock edge and the latch's regeneration.
+All figures are schematic. Offsets are sigma over 30 fixed-seed samples. The corner runs are in
+the document Comparator offsets at the corners.
 
 | Figure | Bench | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Worst decision at 1 mV (ns) | cmp_decide | 0.62 | 1.03 | 1.05 | 0.40 | no figure |
-| Largest window charge into vh (fC) | cmp_decide | 0.11 | 0.02 | 0.03 | 0.30 | no figure |
-| Largest window charge into the tap (fC) | cmp_decide | 0.10 | 0.01 | 0.02 | 0.29 | no figure |
+| Offset sigma, cmp_p at 0.3375 V (mV) | offset_p, 30 samples | 3.44 | | see offsets | | see offsets |
+| Offset sigma, cmp_n at 0.8625 V (mV) | offset_n, 30 samples | 3.56 | | see offsets | | see offsets |
+| Preamplifier gain, cmp_p (0.3375 and 0.5625 V) | scratch step deck | 4.3, 4.2 | | 4.3, 2.9 | | 4.4, 4.4 |
+| Preamplifier gain, cmp_n (0.6 and 0.8625 V) | scratch step deck | 5.4, 5.1 | | 5.8, 5.6 | | 5.1, 4.8 |
+| Output time constant, cmp_p (ps) | scratch step deck | 334 | | 366 to 378 | | 302 |
+| Output time constant, cmp_n (ps) | scratch step deck | 279 to 306 | | 318 to 349 | | 248 to 271 |
+| Slowest decision at 1 mV (ns) | scratch decision deck | 0.75 | 1.18 | 1.17 | 0.49 | 0.58 |
+| Largest memory of the previous sample (mV) | scratch decision deck | 0.017 | 0.061 | 0.027 | 0.017 | 0.046 |
 
-| Figure | Bench, corner | cmp_p | cmp_n |
-|---|---|---|---|
-| Static current, bias and preamplifier (uA) | operating point, tt | 31 | 37 |
-| Mean supply current over a 4 ns cycle (uA) | cmp_decide, tt | 42 to 45 | 59 to 63 |
-| Preamplifier gain | cmp_follow, tt | 1.3 | 1.7 to 1.9 |
-| Input-referred error 0.4 ns after hold (mV) | cmp_follow, tt | 0.26 | 0.22 |
-| Offset sigma, 5 samples (mV) | offset_p, offset_n, tt | 5.3 | 5.9 |
+The step deck holds the latch in reset and steps one input by 2 mV. Its time constant is the time
+to 63 % of the final output. At ss_cold the PMOS slice at 0.5625 V has lost part of its tail
+current to the headroom, so its gain falls to 2.9 there.
 
-`ped_kick` at tt gives 3.5 mV of pedestal plus kickback. The largest window excursion on vh is
-3.5 mV at every input level, of which 1.3 mV is pedestal.
+The decision deck puts each slice alone on a 1.5 pF cap_cmim hold node driven through 50 ohm,
+with its tap behind four rppd segments, and clocks it from a bench clock through a kit inverter,
+the clock edge delayed behind the input's settling by the clock generator's own delay at that
+corner. It finds the trip point by bisection after a previous sample 10 mV above and after one
+10 mV below, prints half the difference as the memory, and then decides 1 mV from each trip
+point with the latch holding the opposite result. It covers cmp_p at 0.3375, 0.525 and 0.5625 V
+and cmp_n at 0.6 and 0.8625 V. Its memory is the slice's own, without the hold node's residue.
+Every case decided right at every corner. The bisection resolves 0.005 mV.
 
 ## Open points
 
-- The 30-sample runs of the current cells give 10.18 mV (PMOS) and 7.75 mV (NMOS) of offset sigma at
-  tt, so the five-sample figures above were low. Both rows are open.
-- At ff_hot the NMOS slices at 0.6 V and 0.8625 V decide wrongly at 1 mV below their trip point
-  when q starts high. The trip point is found with q starting low, so the decision carries more
-  than 1 mV of memory of the SR latch's state. It appeared when we grew the latch pair and the
-  cross-coupled devices for offset. The first cut (1u x 0.13u latch pair, original cross-coupled
-  sizes) decided at ff_hot in 0.32 ns but had about 9 mV of offset sigma.
-- The mean supply current is above 40 uA per slice. Fifteen slices draw about 0.98 mW at tt,
-  which with the ladder and the clock generator keeps the converter near 1.5 mW.
-- The slice current follows the reference, which follows vdd - Vsg. From the energy figures of
-  `cmp_decide`, the PMOS slice at 0.3375 V averages about 31 uA at ss_cold and 45 uA at tt.
+- The halved latch pairs slowed the PMOS slices. At ss_hot a decision at 1 mV ends 1.18 ns after
+  its clock, which comes 0.81 ns after the hold edge, so it ends only just before the next track
+  phase starts to move vh. The decision deck does not move the input during that decision.
+- The decision deck is not `cmp_decide`. That bench has yet to be run on these cells.
+- The preamplifier's lag is not a linear filter for a full-scale slope. On the `cmp_skew` ramp the
+  preamplifier output is still tens of millivolts from its final value at the latch clock,
+  because it recovers from saturation. The delay that `cmp_skew` prints (about -250 ps at tt)
+  holds this recovery and the track-and-hold's own lag together, and it will change with the
+  slope. Only the full-scale slope was run.

@@ -1,0 +1,23 @@
+# Comparator offsets at the corners
+
+The specification's offset rows are judged at tt alone, but the model draws every slice's offset
+at the corner it runs, and the end slices weigh most in the SNDR. We therefore design both slice
+types for an offset sigma of at most 5 mV at every corner and record 30-sample runs at ss_cold and
+ff_hot outside CI. `offset_p` holds a PMOS slice at 0.3375 V and `offset_n` an NMOS slice at
+0.8625 V. Each also prints the slice nearest the split (0.5625 V and 0.6 V) as vos_center_mv.
+
+The corner runs are made by
+
+    make offsets-corners
+
+which runs both benches with 30 fixed-seed samples at ss_cold and ff_hot into `build/offsets/`,
+and collects the summary lines in `build/offsets/summary.txt`. It runs two samples at a time
+(`OFFSET_JOBS=1` for one) and takes about 8 minutes at two. The tt figures come from `signoff sim signoff/dauflash.toml
+offset_p --corner tt` (and offset_n), as in the sign-off.
+
+| Bench | Corner | Samples | Sigma at the end slice (mV) | Sigma at the split (mV) | View |
+|---|---|---|---|---|---|
+OFFSET_TABLE
+
+The first cut gave 10.18 mV (offset_p) and 7.75 mV (offset_n) at tt. The sizes and the steps
+between are in the note Static preamplifier in front of each comparator slice.
