@@ -24,8 +24,6 @@ build/netlist/%.spice: xschem/%.sch $(XSCHEMRC)
 
 # ENCODER: COSIMULATION AND KIT CELLS
 include mk/encoder.mk
-
-# OFFSETS AT THE CORNERS
 include mk/offsets.mk
 
 encoder: build/cosim/encoder_cosim.vvp build/encoder/encoder_cells.spice

@@ -17,7 +17,16 @@ offset_p --corner tt` (and offset_n), as in the sign-off.
 
 | Bench | Corner | Samples | Sigma at the end slice (mV) | Sigma at the split (mV) | View |
 |---|---|---|---|---|---|
-OFFSET_TABLE
+| offset_p | tt | 30 | 3.44 | 2.72 | schematic |
+| offset_p | ss_cold | 30 | 3.02 | 3.40 | schematic |
+| offset_p | ff_hot | 30 | 4.17 | 3.15 | schematic |
+| offset_n | tt | 30 | 3.56 | 2.54 | schematic |
+| offset_n | ss_cold | 30 | 3.37 | 2.41 | schematic |
+| offset_n | ff_hot | 30 | 3.87 | 2.74 | schematic |
+
+Every figure meets our 5 mV at every corner run. ff_hot leaves the least margin, because the
+pair's mismatch grows when it is hot. The ss_cold and ff_hot runs were made with one sample at a
+time (`OFFSET_JOBS=1`). ss_hot and ff_cold were not run.
 
 The first cut gave 10.18 mV (offset_p) and 7.75 mV (offset_n) at tt. The sizes and the steps
 between are in the note Static preamplifier in front of each comparator slice.

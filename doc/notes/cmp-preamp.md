@@ -61,14 +61,19 @@ the document Comparator offsets at the corners.
 
 | Figure | Bench | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Offset sigma, cmp_p at 0.3375 V (mV) | offset_p, 30 samples | 3.44 | | see offsets | | see offsets |
-| Offset sigma, cmp_n at 0.8625 V (mV) | offset_n, 30 samples | 3.56 | | see offsets | | see offsets |
+| Offset sigma, cmp_p at 0.3375 V (mV) | offset_p, 30 samples | 3.44 | | 3.02 | | 4.17 |
+| Offset sigma, cmp_n at 0.8625 V (mV) | offset_n, 30 samples | 3.56 | | 3.37 | | 3.87 |
 | Preamplifier gain, cmp_p (0.3375 and 0.5625 V) | scratch step deck | 4.3, 4.2 | | 4.3, 2.9 | | 4.4, 4.4 |
 | Preamplifier gain, cmp_n (0.6 and 0.8625 V) | scratch step deck | 5.4, 5.1 | | 5.8, 5.6 | | 5.1, 4.8 |
 | Output time constant, cmp_p (ps) | scratch step deck | 334 | | 366 to 378 | | 302 |
 | Output time constant, cmp_n (ps) | scratch step deck | 279 to 306 | | 318 to 349 | | 248 to 271 |
 | Slowest decision at 1 mV (ns) | scratch decision deck | 0.75 | 1.18 | 1.17 | 0.49 | 0.58 |
 | Largest memory of the previous sample (mV) | scratch decision deck | 0.017 | 0.061 | 0.027 | 0.017 | 0.046 |
+
+The whole converter draws 1.864 mW at tt (`power`, schematic), against 1.90 mW in the first
+cut, because the bias currents are unchanged. A scratch run of the clock generator with all
+fifteen slices on separate supplies, inputs held 10 mV above the taps, gave 833 uW for the slices
+and 243 uW for the clock generator at tt.
 
 The step deck holds the latch in reset and steps one input by 2 mV. Its time constant is the time
 to 63 % of the final output. At ss_cold the PMOS slice at 0.5625 V has lost part of its tail
