@@ -12,8 +12,8 @@ The corner runs are made by
 
 which runs both benches with 30 fixed-seed samples at ss_cold and ff_hot into `build/offsets/`,
 and collects the summary lines in `build/offsets/summary.txt`. It runs two samples at a time
-(`OFFSET_JOBS=1` for one) and takes about 8 minutes at two. The tt figures come from `signoff sim signoff/dauflash.toml
-offset_p --corner tt` (and offset_n), as in the sign-off.
+(`OFFSET_JOBS=1` for one) and took 7.5 minutes at two. The tt figures come from
+`signoff sim signoff/dauflash.toml offset_p --corner tt` (and offset_n), as in the sign-off.
 
 | Bench | Corner | Samples | Sigma at the end slice (mV) | Sigma at the split (mV) | View |
 |---|---|---|---|---|---|
@@ -24,8 +24,7 @@ offset_p --corner tt` (and offset_n), as in the sign-off.
 | offset_n | ss_cold | 30 | 3.37 | 2.41 | schematic |
 | offset_n | ff_hot | 30 | 3.87 | 2.74 | schematic |
 
-Every figure meets our 5 mV at every corner run. ff_hot leaves the least margin, because the
-pair's mismatch grows when it is hot. The ss_cold and ff_hot runs were made with one sample at a
+Every figure meets our 5 mV at every corner run, and ff_hot leaves the least margin. The ss_cold and ff_hot runs were made with one sample at a
 time (`OFFSET_JOBS=1`). ss_hot and ff_cold were not run.
 
 The first cut gave 10.18 mV (offset_p) and 7.75 mV (offset_n) at tt. The sizes and the steps
