@@ -6,7 +6,7 @@ S {}
 E {}
 T {NMOS-input static preamplifier into an NMOS-input StrongARM with a NOR SR latch behind matched inverters} -600 -1200 0 0 0.3 0.3 {}
 T {The latch evaluates while clk is high. q is 1 when inp is above inn, and holds through reset} -600 -1170 0 0 0.3 0.3 {}
-T {The preamplifier's loads go to vdd, so the latch's pair sees about 1 V of Vgs at every slice} -600 -1140 0 0 0.3 0.3 {}
+T {The preamplifier's loads go to vdd, so the latch's pair sees about 0.9 V of Vgs at every slice} -600 -1140 0 0 0.3 0.3 {}
 T {RB sets the current of the diode MB from vdd and MN0 mirrors it. The bias is passive, so there is no start-up state} -600 -1110 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -600 -900 0 0 {name=p0 lab=inp}
 C {devices/ipin.sym} -600 -870 0 0 {name=p1 lab=inn}
@@ -31,22 +31,22 @@ C {devices/lab_pin.sym} -20 -500 0 1 {name=l_MN0_g lab=nbias}
 C {devices/lab_pin.sym} 20 -470 0 1 {name=l_MN0_s lab=vss}
 C {devices/lab_pin.sym} 20 -500 0 1 {name=l_MN0_b lab=vss}
 T {Tail: four times the diode, about 29 uA at tt} 60 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MN1 l=0.4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MN1 l=0.4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l_MN1_d lab=nn}
 C {devices/lab_pin.sym} -20 -300 0 1 {name=l_MN1_g lab=inp}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l_MN1_s lab=ntail}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l_MN1_b lab=vss}
-T {Preamplifier pair in weak inversion: WL 3.2 um2 for 3.1 mV pair sigma. L 0.4 um so the tail node settles in time} 60 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MN2 l=0.4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Preamplifier pair in weak inversion: WL 6.4 um2 for 2.2 mV pair sigma, which dominates this slice's offset. L 0.4 um so the tail node settles in time} 60 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MN2 l=0.4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l_MN2_d lab=np}
 C {devices/lab_pin.sym} -20 -100 0 1 {name=l_MN2_g lab=inn}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l_MN2_s lab=ntail}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l_MN2_b lab=vss}
-C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=RL1 w=1e-6 l=32e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=RL1 w=1e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 70 0 1 {name=l_RL1_p lab=vdd}
 C {devices/lab_pin.sym} 0 130 0 1 {name=l_RL1_m lab=nn}
-T {Loads about 8 kohm: outputs near vdd - 0.13 V, gain about 1.7. 1 um wide for matching} 60 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 -900 0 0 {name=RL2 w=1e-6 l=32e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Loads about 21 kohm: gain about 5, outputs near vdd - 0.3 V. The output time constant, about 0.33 ns, is close to cmp_p's} 60 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 -900 0 0 {name=RL2 w=1e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 -930 0 1 {name=l_RL2_p lab=vdd}
 C {devices/lab_pin.sym} 400 -870 0 1 {name=l_RL2_m lab=np}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -700 0 0 {name=MT l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -55,13 +55,13 @@ C {devices/lab_pin.sym} 380 -700 0 1 {name=l_MT_g lab=clk}
 C {devices/lab_pin.sym} 420 -670 0 1 {name=l_MT_s lab=vss}
 C {devices/lab_pin.sym} 420 -700 0 1 {name=l_MT_b lab=vss}
 T {Latch tail switch} 460 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -500 0 0 {name=M1 l=0.3u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -500 0 0 {name=M1 l=0.3u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -530 0 1 {name=l_M1_d lab=da}
 C {devices/lab_pin.sym} 380 -500 0 1 {name=l_M1_g lab=np}
 C {devices/lab_pin.sym} 420 -470 0 1 {name=l_M1_s lab=tail}
 C {devices/lab_pin.sym} 420 -500 0 1 {name=l_M1_b lab=vss}
-T {Latch pair: 2.5u x 0.3u. Larger pairs kick the preamplifier outputs hard enough to put 0.65 fC on vh at ff_cold} 460 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=M2 l=0.3u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Latch pair: small, because its Cgs kicks the 21 kohm preamplifier outputs and, through the pair's Cgd, vh. The preamplifier's gain of 5 hides its mismatch} 460 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=M2 l=0.3u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -330 0 1 {name=l_M2_d lab=db}
 C {devices/lab_pin.sym} 380 -300 0 1 {name=l_M2_g lab=nn}
 C {devices/lab_pin.sym} 420 -270 0 1 {name=l_M2_s lab=tail}
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 420 -130 0 1 {name=l_M3_d lab=oa}
 C {devices/lab_pin.sym} 380 -100 0 1 {name=l_M3_g lab=ob}
 C {devices/lab_pin.sym} 420 -70 0 1 {name=l_M3_s lab=da}
 C {devices/lab_pin.sym} 420 -100 0 1 {name=l_M3_b lab=vss}
-T {Cross-coupled NMOS of the latch: WL 0.9 um2, because its mismatch reaches the input with little gain in front} 460 -60 0 0 0.2 0.2 {}
+T {Cross-coupled NMOS of the latch: WL 0.9 um2, kept from the first cut. Its mismatch reaches the input divided by the preamplifier gain} 460 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=M4 l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 70 0 1 {name=l_M4_d lab=ob}
 C {devices/lab_pin.sym} 380 100 0 1 {name=l_M4_g lab=oa}
@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 820 -930 0 1 {name=l_M5_s lab=vdd}
 C {devices/lab_pin.sym} 780 -900 0 1 {name=l_M5_g lab=ob}
 C {devices/lab_pin.sym} 820 -870 0 1 {name=l_M5_d lab=oa}
 C {devices/lab_pin.sym} 820 -900 0 1 {name=l_M5_b lab=vdd}
-T {Cross-coupled PMOS of the latch: WL 0.6 um2 for the same reason} 860 -860 0 0 0.2 0.2 {}
+T {Cross-coupled PMOS of the latch: WL 0.6 um2, kept from the first cut} 860 -860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -700 0 0 {name=M6 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -730 0 1 {name=l_M6_s lab=vdd}
 C {devices/lab_pin.sym} 780 -700 0 1 {name=l_M6_g lab=oa}
