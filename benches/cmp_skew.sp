@@ -11,11 +11,17 @@ cmp_skew: effective sampling delay of the PMOS and NMOS slices against the hold 
 .param slope={2 * 3.14159265 * 123.05e6 * (vrefp - vrefn) / 2}
 .param tref=1.55n
 
+* The drawn core's operating point fails at ss_cold with timestep too small. A 1 Tohm shunt on
+* each node lets it converge and draws under 2 pA at any node.
+.option rshunt=1e12
+
 * CORE HARNESS
-* One core with its clock generator, the ladder and the eleven other slices, as in the converter.
+* The clock generator, the ladder and the eleven other slices around one core, as in the converter.
+* Each core is placed at the top level beside its harness, because signoff maps the drawn core's
+* inner nets only for an instance at the top.
 * The input is held at vbase, or ramps at the slope of a full-scale 123.05 MHz tone from the start
 * and passes vbase at tref, near the hold edge, so the track-and-hold lags it in steady state there.
-.subckt harness vdd vss params: vbase=0.6 ramp=0
+.subckt harness vin vh trk trk_b cmpn cmpp tap6 tap7 tap8 tap9 t6 t7 t8 t9 vdd vss params: vbase=0.6 ramp=0
 Vin vin_src 0 pwl(0 {vbase - ramp * slope * tref} {tref + 0.5n} {vbase + ramp * slope * 0.5n})
 Rin vin_src vin 50
 Vclock clock_src 0 pulse({vdd} 0 1.5n 125p 125p 1.875n 4n)
@@ -27,7 +33,6 @@ Rrefn vrefn_src vrefn 10
 
 Xclkgen clk trk trk_b cmpn cmpp enc_clk vdd vss clkgen
 Xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vss ladder
-Xcore vin vh trk trk_b cmpn cmpp tap6 tap7 tap8 tap9 t6 t7 t8 t9 vdd vss core
 
 Xslice1 vh tap1 cmpp t1 t1_b vdd vss cmp_p
 Xslice2 vh tap2 cmpp t2 t2_b vdd vss cmp_p
@@ -62,25 +67,31 @@ Vss vss 0 0
 .param level_p={vrefn + 7 * lsb} level_n={vrefn + 8 * lsb}
 .param base1={level_p} base2={level_p} base3={level_n} base4={level_n}
 .csparam level_p={level_p} level_n={level_n} slope={slope} tref={tref}
-Xs1 vdd vss harness vbase={base1} ramp=0
-Xs2 vdd vss harness vbase={base2} ramp=1
-Xs3 vdd vss harness vbase={base3} ramp=0
-Xs4 vdd vss harness vbase={base4} ramp=1
+Xs1 vin_1 vh_1 trk_1 trk_b_1 cmpn_1 cmpp_1 tap6_1 tap7_1 tap8_1 tap9_1 t6_1 t7_1 t8_1 t9_1 vdd vss harness vbase={base1} ramp=0
+Xcore1 vin_1 vh_1 trk_1 trk_b_1 cmpn_1 cmpp_1 tap6_1 tap7_1 tap8_1 tap9_1 t6_1 t7_1 t8_1 t9_1 vdd vss core
+Xs2 vin_2 vh_2 trk_2 trk_b_2 cmpn_2 cmpp_2 tap6_2 tap7_2 tap8_2 tap9_2 t6_2 t7_2 t8_2 t9_2 vdd vss harness vbase={base2} ramp=1
+Xcore2 vin_2 vh_2 trk_2 trk_b_2 cmpn_2 cmpp_2 tap6_2 tap7_2 tap8_2 tap9_2 t6_2 t7_2 t8_2 t9_2 vdd vss core
+Xs3 vin_3 vh_3 trk_3 trk_b_3 cmpn_3 cmpp_3 tap6_3 tap7_3 tap8_3 tap9_3 t6_3 t7_3 t8_3 t9_3 vdd vss harness vbase={base3} ramp=0
+Xcore3 vin_3 vh_3 trk_3 trk_b_3 cmpn_3 cmpp_3 tap6_3 tap7_3 tap8_3 tap9_3 t6_3 t7_3 t8_3 t9_3 vdd vss core
+Xs4 vin_4 vh_4 trk_4 trk_b_4 cmpn_4 cmpp_4 tap6_4 tap7_4 tap8_4 tap9_4 t6_4 t7_4 t8_4 t9_4 vdd vss harness vbase={base4} ramp=1
+Xcore4 vin_4 vh_4 trk_4 trk_b_4 cmpn_4 cmpp_4 tap6_4 tap7_4 tap8_4 tap9_4 t6_4 t7_4 t8_4 t9_4 vdd vss core
 
 * START STATE
 * The boost capacitor starts charged to vdd, as every hold leaves it, so the first hold is a valid
 * sample. Every latch starts with q low.
-.ic v(xs1.xcore.xth.top)={base1 + vdd} v(xs1.xcore.xth.bot)={base1}
-.ic v(xs2.xcore.xth.top)={base2 - slope * tref + vdd} v(xs2.xcore.xth.bot)={base2 - slope * tref}
-.ic v(xs3.xcore.xth.top)={base3 + vdd} v(xs3.xcore.xth.bot)={base3}
-.ic v(xs4.xcore.xth.top)={base4 - slope * tref + vdd} v(xs4.xcore.xth.bot)={base4 - slope * tref}
-.ic v(xs1.t7)=0 v(xs1.xcore.t7_b)={vdd} v(xs2.t7)=0 v(xs2.xcore.t7_b)={vdd}
-.ic v(xs3.t8)=0 v(xs3.xcore.t8_b)={vdd} v(xs4.t8)=0 v(xs4.xcore.t8_b)={vdd}
+.ic v(xcore1.xth.top)={base1 + vdd} v(xcore1.xth.bot)={base1}
+.ic v(xcore2.xth.top)={base2 - slope * tref + vdd} v(xcore2.xth.bot)={base2 - slope * tref}
+.ic v(xcore3.xth.top)={base3 + vdd} v(xcore3.xth.bot)={base3}
+.ic v(xcore4.xth.top)={base4 - slope * tref + vdd} v(xcore4.xth.bot)={base4 - slope * tref}
+.ic v(t7_1)=0 v(xcore1.t7_b)={vdd} v(t7_2)=0 v(xcore2.t7_b)={vdd}
+.ic v(t8_3)=0 v(xcore3.t8_b)={vdd} v(t8_4)=0 v(xcore4.t8_b)={vdd}
 
 .control
 set num_threads=1
-set slices = ( xslice7 xslice7 xslice8 xslice8 )
-set clocks = ( cmpp cmpp cmpn cmpn )
+* Whole net names, because signoff maps the drawn core's inner nets only where they are written out.
+set outputs_a = ( xcore1.xslice7.oa xcore2.xslice7.oa xcore3.xslice8.oa xcore4.xslice8.oa )
+set outputs_b = ( xcore1.xslice7.ob xcore2.xslice7.ob xcore3.xslice8.ob xcore4.xslice8.ob )
+set clocks = ( cmpp_1 cmpp_2 cmpn_3 cmpn_4 )
 set edges = ( fall fall rise rise )
 let levels = vector(4)
 let levels[0] = level_p
@@ -129,21 +140,21 @@ while run lt 5 and settled = 0
     let index = $s - 1
     let t_clock = -1
     let t_read = -1
-    meas tran t_clock when v(xs{$s}.$clocks[$s])=$&half $edges[$s]=1 td=1n
+    meas tran t_clock when v($clocks[$s])=$&half $edges[$s]=1 td=1n
     if run = 0
       let t_hold = -1
-      meas tran t_hold when v(xs{$s}.trk_b)=$&half rise=1 td=1n
+      meas tran t_hold when v(trk_b_{$s})=$&half rise=1 td=1n
       let hold[index] = t_hold
       if $s lt 3
-        let common = (v(xs{$s}.xcore.$slices[$s].oa) + v(xs{$s}.xcore.$slices[$s].ob)) / 2
+        let common = (v($outputs_a[$s]) + v($outputs_b[$s])) / 2
       else
-        let common = v(vdd)[0] - (v(xs{$s}.xcore.$slices[$s].oa) + v(xs{$s}.xcore.$slices[$s].ob)) / 2
+        let common = v(vdd)[0] - (v($outputs_a[$s]) + v($outputs_b[$s])) / 2
       end
       meas tran t_read when common=$&quarter rise=1 td=$&t_clock
       let read_delay[index] = 2 * (t_read - t_clock)
     end
     let t_metric = t_clock + read_delay[index]
-    let spread = v(xs{$s}.xcore.$slices[$s].ob) - v(xs{$s}.xcore.$slices[$s].oa)
+    let spread = v($outputs_b[$s]) - v($outputs_a[$s])
     let metric = 0
     meas tran metric find spread at=$&t_metric
     let metrics[index] = metric

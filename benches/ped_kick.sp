@@ -10,6 +10,10 @@ ped_kick: pedestal and comparator kickback on the hold node at DC inputs
 .param lsb={(vrefp - vrefn) / 16}
 .param vin_dc=0.6
 
+* The operating point of the drawn core fails at ss_cold with timestep too small, as cmp_decide's
+* does. A 1 Tohm shunt on each node lets it converge and draws under 2 pA at any node.
+.option rshunt=1e12
+
 * CONVERTER FRONT END
 * The clock generator, the ladder and the other eleven slices, as in dauflash_analog. The core is
 * placed beside each harness at the top level, because signoff maps the drawn core's inner nets

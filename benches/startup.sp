@@ -28,13 +28,16 @@ rreset reset_src rst_n 50
 vinput input_src 0 pulse({vlow} {vhigh} {period/2+900p} 100p 100p {period-100p} {2*period})
 rinput input_src vin 50
 
-xadc vin vrefp vrefn clk enc_clk t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdd 0 dauflash_analog
+* The converter is placed at the top level, because signoff maps the drawn core's inner nets only
+* for an instance at the top.
+vss vss 0 0
+.include ../spice/dauflash_analog_body.spice
 xencoder enc_clk rst_n t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 d0 d1 d2 d3 vdd 0 encoder_cosim
 
 .tran 10p {(samples+latency+1.75)*period} uic
 
 .control
-save v(d0) v(d1) v(d2) v(d3) v(vdd) v(xadc.xcore.xth.top) v(xadc.xcore.xth.bot)
+save v(d0) v(d1) v(d2) v(d3) v(vdd) v(xcore.xth.top) v(xcore.xth.bot)
 run
 
 * BOOST CAPACITOR AT EACH HOLD EDGE
@@ -42,8 +45,8 @@ let nsamples = $&samples
 let index = 0
 while index lt nsamples
   let time_hold = (index + 0.5) * $&period
-  meas tran vcb_top find v(xadc.xcore.xth.top) at=$&time_hold
-  meas tran vcb_bottom find v(xadc.xcore.xth.bot) at=$&time_hold
+  meas tran vcb_top find v(xcore.xth.top) at=$&time_hold
+  meas tran vcb_bottom find v(xcore.xth.bot) at=$&time_hold
   let vcb = vcb_top - vcb_bottom
   echo "hold edge $&index: boost capacitor at $&vcb V"
   let index = index + 1
