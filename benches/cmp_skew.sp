@@ -132,7 +132,7 @@ while run lt 5 and settled = 0
     end
     reset
   end
-  tran 10p 3.0n
+  tran 10p 3.6n
   let half = v(vdd)[0] / 2
   let quarter = v(vdd)[0] / 4
   let metrics = vector(4) * 0

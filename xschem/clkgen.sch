@@ -181,8 +181,8 @@ C {devices/lab_pin.sym} 620 890 0 1 {name=l_enc3_6 lab=vss}
 C {devices/lab_pin.sym} 580 740 0 0 {name=l_enc3_7 lab=enc_2}
 C {devices/lab_pin.sym} 580 860 0 0 {name=l_enc3_8 lab=enc_2}
 T {4x: the encoder's clock buffer} 540 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 340 0 0 {name=MP_slow1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 460 0 0 {name=MN_slow1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 340 0 0 {name=MP_slow1 l=0.35u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 460 0 0 {name=MN_slow1 l=0.35u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 310 0 1 {name=l_slow1_1 lab=vdd}
 C {devices/lab_pin.sym} 1420 340 0 1 {name=l_slow1_2 lab=vdd}
 C {devices/lab_pin.sym} 1420 370 0 1 {name=l_slow1_3 lab=slow_1}
@@ -191,9 +191,9 @@ C {devices/lab_pin.sym} 1420 460 0 1 {name=l_slow1_5 lab=vss}
 C {devices/lab_pin.sym} 1420 490 0 1 {name=l_slow1_6 lab=vss}
 C {devices/lab_pin.sym} 1380 340 0 0 {name=l_slow1_7 lab=del_1}
 C {devices/lab_pin.sym} 1380 460 0 0 {name=l_slow1_8 lab=del_1}
-T {Slow stages at L = 0.5 um: about 0.18 ns each at tt, the bulk of the comparator clock delay} 1340 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 340 0 0 {name=MP_slow2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 460 0 0 {name=MN_slow2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Slow stages at L = 0.35 um, the bulk of the comparator clock delay. 0.5 um left the PMOS decisions of the drawn core no time at ss_cold} 1340 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 340 0 0 {name=MP_slow2 l=0.35u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 460 0 0 {name=MN_slow2 l=0.35u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 310 0 1 {name=l_slow2_1 lab=vdd}
 C {devices/lab_pin.sym} 1620 340 0 1 {name=l_slow2_2 lab=vdd}
 C {devices/lab_pin.sym} 1620 370 0 1 {name=l_slow2_3 lab=slow_2}

@@ -99,50 +99,50 @@ C {devices/lab_pin.sym} 820 -330 0 1 {name=l_MR2_s lab=vdd}
 C {devices/lab_pin.sym} 780 -300 0 1 {name=l_MR2_g lab=clk}
 C {devices/lab_pin.sym} 820 -270 0 1 {name=l_MR2_d lab=ob}
 C {devices/lab_pin.sym} 820 -300 0 1 {name=l_MR2_b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=MQP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=MQP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -130 0 1 {name=l_MQP1_s lab=vdd}
 C {devices/lab_pin.sym} 780 -100 0 1 {name=l_MQP1_g lab=ob_b}
 C {devices/lab_pin.sym} 820 -70 0 1 {name=l_MQP1_d lab=qx}
 C {devices/lab_pin.sym} 820 -100 0 1 {name=l_MQP1_b lab=vdd}
-T {NOR SR latch, q = NOR(ob_b, qb)} 860 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 100 0 0 {name=MQP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NOR SR latch, q = NOR(ob_b, qb). Twice the first cut's widths, because q and qb drive the drawn core's output wires} 860 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 100 0 0 {name=MQP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 70 0 1 {name=l_MQP2_s lab=qx}
 C {devices/lab_pin.sym} 780 100 0 1 {name=l_MQP2_g lab=qb}
 C {devices/lab_pin.sym} 820 130 0 1 {name=l_MQP2_d lab=q}
 C {devices/lab_pin.sym} 820 100 0 1 {name=l_MQP2_b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -900 0 0 {name=MQN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -900 0 0 {name=MQN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -930 0 1 {name=l_MQN1_d lab=q}
 C {devices/lab_pin.sym} 1180 -900 0 1 {name=l_MQN1_g lab=ob_b}
 C {devices/lab_pin.sym} 1220 -870 0 1 {name=l_MQN1_s lab=vss}
 C {devices/lab_pin.sym} 1220 -900 0 1 {name=l_MQN1_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -700 0 0 {name=MQN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -700 0 0 {name=MQN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -730 0 1 {name=l_MQN2_d lab=q}
 C {devices/lab_pin.sym} 1180 -700 0 1 {name=l_MQN2_g lab=qb}
 C {devices/lab_pin.sym} 1220 -670 0 1 {name=l_MQN2_s lab=vss}
 C {devices/lab_pin.sym} 1220 -700 0 1 {name=l_MQN2_b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -500 0 0 {name=MBP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -500 0 0 {name=MBP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -530 0 1 {name=l_MBP1_s lab=vdd}
 C {devices/lab_pin.sym} 1180 -500 0 1 {name=l_MBP1_g lab=oa_b}
 C {devices/lab_pin.sym} 1220 -470 0 1 {name=l_MBP1_d lab=qbx}
 C {devices/lab_pin.sym} 1220 -500 0 1 {name=l_MBP1_b lab=vdd}
 T {qb = NAND(ob, q)} 1260 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MBP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MBP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -330 0 1 {name=l_MBP2_s lab=qbx}
 C {devices/lab_pin.sym} 1180 -300 0 1 {name=l_MBP2_g lab=q}
 C {devices/lab_pin.sym} 1220 -270 0 1 {name=l_MBP2_d lab=qb}
 C {devices/lab_pin.sym} 1220 -300 0 1 {name=l_MBP2_b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=MBN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=MBN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -130 0 1 {name=l_MBN1_d lab=qb}
 C {devices/lab_pin.sym} 1180 -100 0 1 {name=l_MBN1_g lab=oa_b}
 C {devices/lab_pin.sym} 1220 -70 0 1 {name=l_MBN1_s lab=vss}
 C {devices/lab_pin.sym} 1220 -100 0 1 {name=l_MBN1_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=MBN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=MBN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 70 0 1 {name=l_MBN2_d lab=qb}
 C {devices/lab_pin.sym} 1180 100 0 1 {name=l_MBN2_g lab=q}
 C {devices/lab_pin.sym} 1220 130 0 1 {name=l_MBN2_s lab=vss}
 C {devices/lab_pin.sym} 1220 100 0 1 {name=l_MBN2_b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -460 0 0 {name=MIP_oa l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -340 0 0 {name=MIN_oa l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -460 0 0 {name=MIP_oa l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -340 0 0 {name=MIN_oa l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -490 0 1 {name=l_MIP_oa_s lab=vdd}
 C {devices/lab_pin.sym} 1620 -460 0 1 {name=l_MIP_oa_b lab=vdd}
 C {devices/lab_pin.sym} 1620 -430 0 1 {name=l_MIP_oa_d lab=oa_b}
@@ -151,8 +151,8 @@ C {devices/lab_pin.sym} 1620 -340 0 1 {name=l_MIN_oa_b lab=vss}
 C {devices/lab_pin.sym} 1620 -310 0 1 {name=l_MIN_oa_s lab=vss}
 C {devices/lab_pin.sym} 1580 -460 0 0 {name=l_MIP_oa_g lab=oa}
 C {devices/lab_pin.sym} 1580 -340 0 0 {name=l_MIN_oa_g lab=oa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -460 0 0 {name=MIP_ob l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -340 0 0 {name=MIN_ob l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -460 0 0 {name=MIP_ob l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -340 0 0 {name=MIN_ob l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -490 0 1 {name=l_MIP_ob_s lab=vdd}
 C {devices/lab_pin.sym} 1920 -460 0 1 {name=l_MIP_ob_b lab=vdd}
 C {devices/lab_pin.sym} 1920 -430 0 1 {name=l_MIP_ob_d lab=ob_b}
@@ -161,7 +161,7 @@ C {devices/lab_pin.sym} 1920 -340 0 1 {name=l_MIN_ob_b lab=vss}
 C {devices/lab_pin.sym} 1920 -310 0 1 {name=l_MIN_ob_s lab=vss}
 C {devices/lab_pin.sym} 1880 -460 0 0 {name=l_MIP_ob_g lab=ob}
 C {devices/lab_pin.sym} 1880 -340 0 0 {name=l_MIN_ob_g lab=ob}
-T {Matched inverters on oa and ob: both start each decision in the same state, so the latch load does not depend on q} 1600 -560 0 0 0.2 0.2 {}
+T {Matched inverters on oa and ob: both start each decision in the same state, so the latch load does not depend on q. Sized to drive the wider SR latch} 1600 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -400 0 0 {name=MR3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2320 -430 0 1 {name=l_MR3_s lab=vdd}
 C {devices/lab_pin.sym} 2320 -400 0 1 {name=l_MR3_b lab=vdd}
