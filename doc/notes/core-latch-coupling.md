@@ -75,11 +75,19 @@ All runs are extracted except where noted, with the slices of commit 2908309.
   metal1 and metal2 rather than the channel router.
 - Keeping qb inside the slice cut its wiring to 14.5 fF, but with q and qb unequal slice 6 decided
   low at 29 mV above its tap (`core_decisions`, tt), so qb stays a port and matches q.
-- `core_decisions` fails. On the schematic, too, slice 6 decides low at 8.4 mV above its tap after
-  a sample at vrefn, and slice 9 decides high at 11.6 mV below its tap, at every corner. At ss the
-  extracted core also misses slice 7 at 14.7 mV above its tap and at 5.3 mV below it (the held vh
-  lands only 5 mV from the tap there). At ss the PMOS preamplifier's outputs sit near 50 mV (vh
-  near 0.58 V, 1.08 V supply), so the latch resolves slowly. In a hand run of `core_decisions` at
-  ss_cold on an earlier cut of this fix (commit 8bcb10e), slice 6 resolved oa and ob about 1 ns
-  after the comparator clock, and t6 crossed half the supply 1.4 ns after it, close to the read at
-  1.45 ns.
+- `core_decisions` first failed on the schematic too, because the bench drove the core's taps
+  against its own segments (see the note on the core benches' taps). With the taps fixed, read
+  1.5 ns after each slice's own clock, and with the slices of the second cut (22 kohm loads,
+  wider SR latch), it still misses on the extracted core:
+  - slice 6 at 10 mV above its tap right after a sample at vrefn, at every corner. Its
+    preamplifier saturates on the 235 mV step, and at the clock its outputs are still about
+    56 mV from their settled value (12 mV at the input, hand run of the extracted deck at tt),
+  - slice 7 at 14 mV above and 5 mV below its tap at ss_hot and ss_cold.
+  The specification allows 18.75 mV of settling error after a full-scale step, so the first case
+  is stricter than the specification. The row stays as a listed miss in `signoff/pending`.
+- The extracted PMOS slices are slow at ss_cold. `cmp_decide` gives up to 2.25 ns at 1 mV for
+  slices 6 and 7 and 1.32 ns for slices 8 and 9, where the schematic slices take 1.17 ns, and
+  `cmp_skew` puts the PMOS group 102 ps behind the NMOS group there (36 ps at tt). Doubling the SR
+  latch and its inverters and shortening the comparator clock delay brought the NMOS slices under
+  1.5 ns and every PMOS decision right, but not in time. The latch nodes need their own compact
+  metal1 and metal2 routing.
