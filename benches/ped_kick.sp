@@ -177,6 +177,10 @@ repeat 7
   let peak = -1
   if t_clock gt 0
     let t_limit = t_clock + 1.5n
+* At the slow corners that runs past the hold phase, so the read stops before the next track.
+    if t_limit gt 8.1n
+      let t_limit = 8.1n
+    end
     meas tran peak max spread from=$&t_clock to=$&t_limit
     if peak gt half
       meas tran t_decide when spread=$&half rise=1 td=$&t_clock

@@ -33,3 +33,11 @@ inputs, in mV.
 | Kick | 1.81 | 0.80 | 1.18 | 3.26 | 2.17 |
 
 A run took 2.8 to 3.8 min single-threaded.
+
+## Read window at the slow corners
+
+With the comparator clock behind the hold edge through the clock generator, the clock of the
+slice nearest 0.3375 V came at 6.94 ns at ss_hot on the drawn core. That slice does not regenerate
+with its threshold on the input, so it was read 1.5 ns after its clock, at 8.44 ns, past the end of
+the transient, and the bench printed no figure (whole signoff run). The read now stops at 8.1 ns,
+before the next track phase moves vh.
