@@ -57,13 +57,16 @@ ramp: all
 # CROSSINGS OF THE RANGES
 # Outside CI: each block's shortest bench at the crossings that the specification's ranges allow.
 CROSSINGS         := ff_hot_low,sf_typ,fs_typ,tt_pass_wcs,tt_pass_bcs
-CROSSING_BENCHES  := th_settle ped_kick cmp_decide offset_p offset_n
+CROSSING_BENCHES  := th_settle ped_kick cmp_decide
+CROSSING_OFFSETS  := offset_p offset_n
 CROSSING_JOBS     ?= 3
 
 crossings: all
 	@mkdir -p build/crossings
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 5 -j $(CROSSING_JOBS) \
-	    --out build/crossings/signoff | tee build/crossings/crossings.log
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(CROSSING_JOBS) \
+	    --out build/crossings/nominal | tee build/crossings/nominal.log
+	signoff sim benches/crossings.toml $(CROSSING_OFFSETS) --corner $(CROSSINGS) --samples 5 -j $(CROSSING_JOBS) \
+	    --out build/crossings/offsets | tee build/crossings/offsets.log
 
 # TESTS
 unit: all
