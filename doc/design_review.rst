@@ -57,8 +57,8 @@ CI through ``signoff run signoff/dauflash.toml`` at all five corners unless the 
      - medium
      - The start-up input alternates between mid-code 1 and mid-code 14 and the bench prints the
        boost capacitor's voltage at each hold edge. R_seg times C_tap is about 50 ps.
-     - ``startup``. The planted fault that weakens the boost charging device is not built yet
-       and is listed as open.
+     - ``startup``, and the planted fault that weakens the boost charging device, which
+       ``th_settle`` catches.
    * - R7
      - Reading th_settle at the 50 % point of the gate fall reads after the switch has opened.
      - medium
@@ -130,10 +130,12 @@ found. Each row names the bench or the recorded run that covers it.
      - A preamplifier gain of 3 at the first cut's output time constant needs twice the tail
        current, which puts the total power near the 2.4 mW limit.
      - high
-     - Gain comes from the load at constant current, with a longer output time constant that is
-       the same for every slice. The latch pair sees less gate drive and the latch devices are
-       longer at constant area.
-     - ``offset_p``, ``offset_n``, ``power``, ``cmp_decide`` and ``cmp_skew``.
+     - Gain comes from 21 to 22 kohm loads at the same current (gain 4 to 5), with an output
+       time constant near 0.3 ns that is the same for both groups. The latch pair sees less gate
+       drive. Longer latch devices at constant area gave no lower offset and were not kept, and
+       the latch pairs were halved to hold the kick (``doc/notes/cmp-preamp.md``).
+     - ``offset_p``, ``offset_n`` and ``power`` in CI. The drawn slices are slower than the
+       schematic, and ``comparator_decision`` is open at ss_hot and ss_cold.
    * - D3
      - ``ped_kick`` drove trk, trk_b and both comparator clocks from coincident bench pulses, so
        the PMOS group's kick was never seen alone.
@@ -147,22 +149,27 @@ found. Each row names the bench or the recorded run that covers it.
      - medium
      - Both comparator clocks come through the same number of stages with matched loads, and
        both groups have the same preamplifier time constant.
-     - ``cmp_skew`` at every corner, which prints each group's effective sampling delay.
+     - ``cmp_skew``, run by hand at each corner because it has no row: within 2 ps on the
+       schematic, but 36 ps at tt and 102 ps at ss_cold on the drawn core, so the finding stays
+       open in ``signoff/pending``.
    * - D5
      - ``cmp_decide`` found the trip point under one history and tested the -1 mV case under the
        other, so memory of 0.5 mV already failed it.
      - medium
      - Trip points under both histories, each +-1 mV case from the trip point of its own
        history, the memory printed, SR latches started set.
-     - ``cmp_decide`` at every corner.
+     - ``cmp_decide`` at every corner. The memory is under 0.15 mV on the schematic and 0.9 to
+       2.1 mV on the drawn core, above our 0.5 mV budget, and stays open.
    * - D6
      - ``cmp_decide`` reached the 30-minute bench limit on a clean clone.
      - high
-     - Both histories are searched in one transient, and every run stays under 10 minutes.
+     - One harness at a time, both histories in one transient, Newton steps on the latch's output
+       difference instead of bisection.
      - The README's run-time table and the wall time that CI prints.
    * - D7
      - The tap capacitors and segments of taps 6 to 9 lay in ``ladder``, outside the drawn core.
      - medium
      - ``ladder_mid`` holds taps 6 to 9 with their decoupling and the three segments between
        them, and ``core`` holds ``ladder_mid``.
-     - LVS of the drawn core (``signoff/core.toml``).
+     - LVS of the drawn core (``signoff/core.toml``), and ``core_settle`` and ``core_decisions``
+       on the core alone.
