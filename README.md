@@ -32,7 +32,7 @@ eleven slices, the ladder and the clock generator from their schematics.
 ## Results
 
 The figures below come from the whole `signoff run` of both configurations that `.ci/run` made on a
-clean clone of revision 7e058dd (the run was still under way when this table was written, and every figure here was read from its finished bench runs). "Extracted" means the drawn core's extracted
+clean clone of revision 7e058dd (its figures were read from its bench runs). "Extracted" means the drawn core's extracted
 layout with the rest from schematics, "schematic" means no layout at all. Every row that is not met
 is listed in `signoff/pending`.
 
@@ -52,8 +52,12 @@ is listed in `signoff/pending`.
 | model_sndr, model_agreement | ≥ 22.5 dB, ≤ 1.5 dB | not built | | | | | | |
 
 The drawn core's area is 64993 um² (`core.area_um2`, from signoff's LVS of the layout). It passes
-the kit's KLayout DRC with no error and matches its schematic in LVS. The planted faults (a weak
-boost charging device in `th`, slice 7's input on the tap 6 bus in the layout) are both caught.
+the kit's KLayout DRC with no error and matches its schematic in LVS. The layout fault (slice 7's
+input on the tap 6 bus) was caught by LVS in that run. The circuit fault (a weak boost charging
+device in `th`) was not, because its build remade the netlists but not the drawn core, so that run
+ended SIGNOFF FAIL on `faults` for `dauflash.toml` and SIGNOFF OPEN for `core.toml`. The fault's
+build now redraws the core, and `th_settle` on the faulted copy gives 204 mV at ss_hot against
+the 18.75 mV limit (`signoff sim` at ss_hot by hand, extracted), but no whole run has checked it yet.
 
 Extra figures of the same run:
 
@@ -68,8 +72,7 @@ Extra figures of the same run:
 Figures from other runs, named with each:
 
 - Power: 1.86 mW at tt (schematic, `power` on the slices of the second cut before the SR latch
-  was widened). The clean-clone run above was still running `power` when this table was written,
-  and CI prints its figure.
+  was widened). The clean-clone run's own figure was not read back for this table.
 
 - Offset sigma over 30 samples at ss_cold and ff_hot (schematic, `make offsets-corners`): 3.02 and
   4.17 mV for `offset_p`, 3.37 and 3.87 mV for `offset_n` (`doc/offsets.md`).
@@ -81,7 +84,7 @@ Figures from other runs, named with each:
 
 ## Run time
 
-The table gives each bench's runs in the clean-clone run of revision 7e058dd, timed from each run's start to its log's last write while up to eight ran together on eight cores, so each time bounds that run's CPU time from above. The runs of `dauflash.toml` add up to about 217 CPU-minutes, above the 180 we aim at, and the whole `.ci/run` took more than 38 minutes, above the 30-minute aim. The drawn core's extraction is what made `ramp` and `cmp_decide` longer.
+The table gives each bench's runs in the clean-clone run of revision 7e058dd, timed from each run's start to its log's last write while up to eight ran together on eight cores, so each time bounds that run's CPU time from above. The runs of `dauflash.toml` add up to about 217 CPU-minutes, above the 180 we aim at, and the whole `.ci/run` took 40 minutes of wall time and 240 CPU-minutes of user time, above the aims of 30 minutes and 180 CPU-minutes. The drawn core's extraction is what made `ramp` and `cmp_decide` longer.
 
 | Bench | Runs | Longest run (s) | Sum of runs (s) |
 |---|---|---|---|

@@ -14,3 +14,10 @@ Both benches take taps 6 and 9 from the rest of the ladder (`ladder`, fed from t
 through 10 ohm), and taps 7 and 8 are reached only through the core's segments, as in the
 converter. `core_decisions` on the schematic at tt then gave no wrong decision
 (`signoff sim signoff/core.toml core_decisions --corner tt --schematic`).
+
+# Planted boost fault: build of the drawn core
+
+The weak-Mchg fault patches `xschem/th.sch`, and its build only remade the netlists. Once the core
+was simulated from its layout, the faulted copy still drew the old Mchg, so `th_settle` passed
+and the clean-clone sign-off reported the fault as not caught. The build is now
+`make netlists layout`, and the layout script reads Mchg's size from the faulted netlist.
