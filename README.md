@@ -93,7 +93,7 @@ The table gives each bench's runs in the clean-clone run of revision 7e058dd, ti
 | `startup` | 5 corners | 230 | 1061 |
 | `th_settle` | 5 corners | 52 | 225 |
 | `ped_kick` | 5 corners | 369 | 1666 |
-| `cmp_decide` | 5 corners | 857 | 3883 |
+| `cmp_decide` | 5 corners | 857 (over the 10-minute rule) | 3883 |
 | `offset_p` | 30 samples at tt | 12 | 224 |
 | `offset_n` | 30 samples at tt | 14 | 269 |
 | `signoff/core.toml` | DRC, LVS, PEX, two rows at 5 corners, one fault | | 314 (one earlier run) |
