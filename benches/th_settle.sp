@@ -7,6 +7,9 @@ th_settle: track-and-hold settling after a full-scale step in hold
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
+* A 1 Tohm shunt on every node lets the operating point converge with the boost nodes held only by
+* off devices, as in the other hold-node benches.
+.option rshunt=1e12
 .param vlow=0.3 vhigh=0.9
 .csparam vlow={vlow} vhigh={vhigh}
 
