@@ -3,7 +3,7 @@ ENCODER_KIT    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_st
 ENCODER_TESTS  := encoder_cosim encoder_cells
 ENCODER_RUNDIR := build/test/encoder
 
-.PHONY: encoder encoder-test
+.PHONY: encoder encoder-test encoder-tb encoder-reset encoder-flow encoder-clocks
 
 encoder: build/cosim/encoder_cosim.vvp build/encoder/encoder_cells.spice
 
@@ -36,3 +36,17 @@ encoder-test: encoder
 	    grep -q '^errors = 0$$' $$test.log || { echo "$$test failed, see $(ENCODER_RUNDIR)/$$test.log"; exit 1; }; \
 	    echo "$$test passed"; \
 	done
+
+# RTL BENCHES, FLOW AND CLOCK INSTANTS
+# encoder-tb takes MODEL=file.sv PARAMS=file in place of the model and its typical parameters.
+encoder-tb:
+	tclsh tests/encoder/run.tcl tb $(if $(MODEL),$(MODEL) $(PARAMS))
+
+encoder-reset:
+	tclsh tests/encoder/run.tcl reset
+
+encoder-flow:
+	tclsh scripts/encoder_flow.tcl
+
+encoder-clocks: netlists layout
+	signoff sim $(CONFIG) encoder_clocks --corner tt,ss_cold,ff_cold -j 2 --out build/signoff/encoder_clocks
