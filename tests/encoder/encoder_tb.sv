@@ -15,8 +15,8 @@ module encoder_tb;
     parameter integer CYCLES       = 63;
 
     localparam integer PERIOD = 4000;   // ps, 250 MS/s
-    localparam integer GROUPS = 6;
-    localparam integer CLEAN = 0, SINGLE = 1, DOUBLE = 2, RESET = 3, LATENCY = 4, MODEL = 5;
+    localparam integer GROUPS = 7;
+    localparam integer CLEAN = 0, SINGLE = 1, DOUBLE = 2, PAIR = 3, RESET = 4, LATENCY = 5, MODEL = 6;
 
     string  group_name [GROUPS];
     integer checked    [GROUPS];
@@ -26,6 +26,7 @@ module encoder_tb;
         group_name[CLEAN]   = "clean";
         group_name[SINGLE]  = "single";
         group_name[DOUBLE]  = "double";
+        group_name[PAIR]    = "pair";
         group_name[RESET]   = "reset";
         group_name[LATENCY] = "latency";
         group_name[MODEL]   = "model";
@@ -179,7 +180,8 @@ module encoder_tb;
                 apply(word, SINGLE, single_code(n, k), $sformatf("clean %0d, bit %0d flipped", n, k));
             end
 
-        // Double bubbles away from the edge
+        // Double bubbles away from the edge: correctable ones at least three bits apart, and
+        // pairs one or two bits apart
         for (int n = 0; n <= 15; n++)
             for (int low = 1; low <= 14; low++)
                 for (int high = low + 1; high <= 15; high++)
@@ -187,7 +189,7 @@ module encoder_tb;
                         word = clean_word(n);
                         word[low] = ~word[low];
                         word[high] = ~word[high];
-                        apply(word, DOUBLE, double_code(n, low, high),
+                        apply(word, (high - low >= 3) ? DOUBLE : PAIR, double_code(n, low, high),
                               $sformatf("clean %0d, bits %0d and %0d flipped", n, low, high));
                     end
         drain;
@@ -249,6 +251,7 @@ module encoder_tb;
     end
 
     integer model_edges = 0;   // encoder clock edges since release
+    bit     seen [16];
 
     always @(posedge enc_clk) begin
         captured[1] <= captured[0];
@@ -275,6 +278,8 @@ module encoder_tb;
             end
             if (model_edges - 2 >= warmup && sample < SAMPLES) begin
                 $fdisplay(record_file, "%0d", model_d);
+                if (!$isunknown(model_d))
+                    seen[model_d] = 1;
                 sample++;
             end
             if (sample == SAMPLES) begin
@@ -285,6 +290,15 @@ module encoder_tb;
         $fclose(record_file);
     end
 
+    function automatic integer distinct_codes;
+        integer total;
+        total = 0;
+        for (int code = 0; code < 16; code++)
+            if (seen[code])
+                total++;
+        return total;
+    endfunction
+
     // SUMMARY
     initial begin
         integer total;
@@ -292,13 +306,14 @@ module encoder_tb;
         wait (model_done);
         total = 0;
         foreach (group_name[g]) begin
-            $display("group %-8s checked %5d failed %0d", group_name[g], checked[g], failed[g]);
+            $display("group %-8s checked %4d failed %0d", group_name[g], checked[g], failed[g]);
             total += failed[g];
             if (checked[g] == 0) begin
                 $display("FAIL %s: nothing was checked", group_name[g]);
                 total++;
             end
         end
+        $display("model record: %0d codes in %s, %0d distinct", sample, RECORD, distinct_codes());
         $display("failures = %0d", total);
         $finish;
     end
