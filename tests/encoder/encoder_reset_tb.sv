@@ -1,4 +1,4 @@
-// Reset test of the encoder: unknown outputs after each release, with the clock and inputs running.
+// Reset test of the encoder with the clock running and the inputs changing.
 
 `timescale 1ps / 1ps
 

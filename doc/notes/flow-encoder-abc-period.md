@@ -10,6 +10,6 @@ text `$period`, wrote 0 into clock_period.txt and ran ABC with `-D 0`.
 ## Fix
 
 The SDC sets `clk_period` as a plain number on a line of its own, and both clocks use it. The run
-now writes 4000 into clock_period.txt. The routed slacks were the same in both runs (setup
-0.101 ns, hold 0.307 ns, `encoder_flow` under signoff), because the worst setup path is the
-output path, which ABC does not shorten.
+now writes 4000 into clock_period.txt. For this encoder ABC wrote the same netlist with either
+period (1_2_yosys.v of the hand runs of `scripts/encoder_flow.tcl`, identical), so the routed
+slacks did not move (setup 0.101 ns, hold 0.307 ns).
