@@ -11,5 +11,5 @@ untyped or the value is a literal.
 ## Fix
 
 The bench takes the file name as the macro `MODEL_PARAMS`, which expands to a string literal in
-the instance, and `tests/encoder/run.tcl` sets it with `-DMODEL_PARAMS="..."`. Any other bench
-that instantiates the model with a parameter file of its own choice needs the same.
+the instance, and `tests/encoder/run.tcl` sets it with `-DMODEL_PARAMS="..."`. The literal binds
+whether the model declares `PARAMS` as a string or leaves it untyped.
