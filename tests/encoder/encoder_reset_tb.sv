@@ -52,14 +52,16 @@ module encoder_reset_tb;
         if (released)
             counting <= 1;
 
-    always @(negedge clk or posedge clk)
+    // Each edge's outputs are read 1 ps after it, once that edge has set counting
+    always @(negedge clk or posedge clk) begin
+        #1;
         if (counting) begin
-            #1;
             samples++;
             for (int k = 0; k < 4; k++)
                 if (d[k] !== 1'b0 && d[k] !== 1'b1)
                     unknown_outputs++;
         end
+    end
 
     task automatic assert_reset;
         rst_n = 1'b0;
