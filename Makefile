@@ -47,6 +47,7 @@ core-parasitics: layout
 # ENCODER: COSIMULATION AND KIT CELLS
 include mk/encoder.mk
 include mk/offsets.mk
+include mk/model.mk
 
 encoder: build/cosim/encoder_cosim.vvp build/encoder/encoder_cells.spice
 
