@@ -2,8 +2,10 @@
 
 `timescale 1ps / 1fs
 
+// PARAMS holds a string but is left untyped, because Icarus cannot bind a string-typed parameter to
+// the parameter of an instantiating module.
 module dauflash_model #(
-    parameter         PARAMS = "model.params",   // untyped: Icarus cannot bind a string-typed one to a parent's parameter
+    parameter         PARAMS = "model.params",
     parameter integer SEED   = 1
 ) (
     input  wire         clk,      // rising edge starts track
@@ -164,6 +166,9 @@ module dauflash_model #(
             $fatal(1, "%s: ped_mv has %0d values for %0d levels of ped_vin", PARAMS, mv_levels, ped_levels);
         for (int i = 1; i < ped_levels; i++)
             if (ped_vin[i] <= ped_vin[i - 1]) $fatal(1, "%s: ped_vin is not ascending", PARAMS);
+        for (int k = 1; k <= 15; k++)
+            if (trip_v[k] <= vrefn || trip_v[k] >= vrefp)
+                $fatal(1, "%s: trip point %0d lies outside vrefn to vrefp", PARAMS, k);
         if (tau_ns <= 0 || track_ns <= 0 || noise_mv < 0)
             $fatal(1, "%s: tau_ns and track_ns must be positive and noise_mv not negative", PARAMS);
         if (track_ns + delay_p_ps * 1e-3 <= 0 || track_ns + delay_n_ps * 1e-3 <= 0)
@@ -214,10 +219,9 @@ module dauflash_model #(
     endtask
 
     always @(posedge clk) begin : track
-        real start, vh, v_last, residue, first_ps, second_ps;
+        real vh, v_last, residue, first_ps, second_ps;
         bit  p_first;
         if (!loaded) wait (loaded);
-        start = $realtime;
         step_ps = tau_ns * 1e3 / 16;
         residue = memory_frac * (vh_end - vin);
         vh = vin;
