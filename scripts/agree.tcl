@@ -77,6 +77,11 @@ proc agree::main {arguments} {
             error "$name is not set; the command runs under signoff"
         }
     }
+
+    # The transistor run is long, so a missing parameter script stops the bench before it.
+    if {![file exists $script]} {
+        error "no parameter script $script, so the model has no parameters of this corner"
+    }
     set dir $::env(SIGNOFF_DIR)
     set seed [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne "" ? $::env(SIGNOFF_SEED) : 0}]
 
@@ -87,9 +92,6 @@ proc agree::main {arguments} {
     puts [format "sndr_transistor_db = %.3f" [dict get $transistor sndr_db]]
 
     # MODEL
-    if {![file exists $script]} {
-        error "no parameter script $script, so the model has no parameters of this corner"
-    }
     set params [file join $dir model.params]
     if {[catch {exec tclsh $script $params 2>@1} output]} {
         error "the parameter script failed: $output"
@@ -98,7 +100,8 @@ proc agree::main {arguments} {
     set model [model_run::tone $params [file join $dir model]]
     puts [format "sndr_model_db = %.3f" [dict get $model sndr_db]]
     puts [format "delta_db = %.3f" [expr {abs([dict get $model sndr_db] - [dict get $transistor sndr_db])}]]
-    puts "agree at $::env(SIGNOFF_CORNER), seed $seed: model and transistors (cells as signoff listed them)"
+    puts "agree figure at corner $::env(SIGNOFF_CORNER), seed $seed: the model against the transistors\
+        (each cell schematic or extracted as signoff listed it), records in $dir"
 }
 
 if {[catch {agree::main $argv} message]} {

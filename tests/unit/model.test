@@ -90,6 +90,15 @@ test late-group {NMOS slices that cannot decide before enc_clk keep 0, so no cod
     tcl::mathfunc::max {*}$codes
 } -result 7
 
+# NOISE
+test noise-seeded {the same seed repeats a noisy record and another seed does not} -body {
+    set path [params_with {noise_mv 5}]
+    set first [model_run::simulate $path [file join $scratch noise] sine 128 {CYCLES 63 SEED 7}]
+    set again [model_run::simulate $path [file join $scratch noise] sine 128 {CYCLES 63 SEED 7}]
+    set other [model_run::simulate $path [file join $scratch noise] sine 128 {CYCLES 63 SEED 8}]
+    list [expr {$first eq $again}] [expr {$first eq $other}]
+} -result {1 0}
+
 # BROKEN PARAMETER FILES
 test unknown-name {an unknown parameter stops the model} -body {
     model_run::simulate [params_with {gain_db 1}] [file join $scratch bad] sine 128
