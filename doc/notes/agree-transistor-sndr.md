@@ -13,20 +13,19 @@ figure, because that file does not come from block runs.
 
 ## Cause, as far as it is known
 
-The nine samples that miss the fitted sine by more than 0.75 code all lie at codes 5 to 10, around
-the split between the PMOS and the NMOS slices, and most of them follow a large step from the
-previous sample. Near Nyquist every sample follows a large step. This matches the drawn core's
-open decision item, where slice 6 decides wrongly 10 mV from its tap right after a sample at vrefn
-because its preamplifier is still recovering from saturation. The group skew of the drawn core
-(-36 ps at tt in `cmp_skew`) adds about 8 mV at mid-scale on this tone.
+The nine samples that miss the fitted sine by more than 0.75 code all lie at codes 6 to 10, around
+the split between the PMOS and the NMOS slices. There the tone's slope is largest (about 0.22 V/ns),
+so 10 mV of error is about 45 ps of sampling time. On this tone a sample near mid-scale follows a
+small step from the one before, so these misses point at the sampling instant rather than at the
+preamplifier's recovery after a large step. The drawn core's groups sample 36 ps apart at tt
+(`cmp_skew`), and the switch's turn-off instant can also move with the input.
 
-With the hand-made file, the model loses only 1.6 dB when the PMOS group samples 80 ps earlier and
-gains 0.5 dB with a 5 mV slice memory, so neither parameter of the present file explains the
-difference. The parameter file has no term for a recovery that grows with the previous sample's
-overdrive.
+With the hand-made file the model loses 0.26 dB when the PMOS group samples 36 ps before the NMOS
+group and 1.6 dB at 100 ps. A fixed delay per group, as in the present parameter file, explains
+part of the difference only if the skew on the whole converter is near 100 ps.
 
 ## Still open
 
 The model is compared again once `scripts/model_params.tcl` writes the tt parameters. If the
-difference stays above 1.5 dB, the model needs a recovery term measured on the core, and the shared
-parameter file gains a line for it.
+difference stays above 1.5 dB, the sampling instant of each group on the whole converter is
+measured against the input level, and the shared parameter file gains a table for it.
