@@ -15,8 +15,9 @@ figure, because that file does not come from block runs.
 
 The nine samples that miss the fitted sine by more than 0.75 code all lie at codes 6 to 10, around
 the split between the PMOS and the NMOS slices. There the tone's slope is largest (about 0.22 V/ns),
-so 10 mV of error is about 45 ps of sampling time. On this tone a sample near mid-scale follows a
-small step from the one before, so these misses point at the sampling instant rather than at the
+so 10 mV of error is about 45 ps of sampling time. These samples follow steps of 0.5 to 6 codes
+from the one before, while the samples near the ends of the range follow steps of up to 15 codes
+and none of them misses. So the misses point at the sampling instant rather than at the
 preamplifier's recovery after a large step. The drawn core's groups sample 36 ps apart at tt
 (`cmp_skew`), and the switch's turn-off instant can also move with the input.
 
