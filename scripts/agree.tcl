@@ -1,11 +1,3 @@
-# Model against transistors at one corner: SNDR of the whole converter's 128-sample tone record on
-# transistors and of the model with this corner's block parameters, with the same sine fit.
-#
-#   tclsh scripts/agree.tcl ?PARAMETER_SCRIPT?
-#
-# Run by signoff as the command of bench agree, in the project's root with SIGNOFF_DIR,
-# SIGNOFF_HEADER and SIGNOFF_NETLIST set. PARAMETER_SCRIPT defaults to scripts/model_params.tcl.
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts codes.tcl]
 source [file join $root scripts sinefit.tcl]

@@ -1,13 +1,3 @@
-# DNL and INL of the real-number model from a slow ramp's code histogram.
-#
-#   tclsh scripts/linearity.tcl PARAMS ?OUTDIR?
-#   tclsh scripts/linearity.tcl --doc DOC PARAMS...
-#
-# The first form prints each code's DNL and INL in LSB and the worst of each. The second runs every
-# file and writes the table document DOC. Transition levels are read from the histogram of a
-# linear ramp that passes both end codes, and the LSB is the endpoint fit's (T15 - T1) / 14, so
-# offset and gain are left out.
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts model_run.tcl]
 

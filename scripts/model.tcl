@@ -1,10 +1,3 @@
-# Model SNDR at one corner and seed: block runs write the parameter file, then the tone run.
-#
-#   tclsh scripts/model.tcl ?PARAMETER_SCRIPT?
-#
-# Run by signoff as the command of bench model, in the project's root with SIGNOFF_DIR set.
-# PARAMETER_SCRIPT defaults to scripts/model_params.tcl, and the command fails without it.
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts model_run.tcl]
 

@@ -1,10 +1,3 @@
-# Tone run of the real-number model with the encoder in Icarus, and its SNDR from the sine fit.
-#
-#   tclsh scripts/model_run.tcl PARAMS OUTDIR
-#
-# Prints sndr_db, each slice's offset from its tap and every parameter it used, one "name = value"
-# a line, and writes the 128 codes to OUTDIR/codes.txt. Any failure exits non-zero.
-
 namespace eval model_run {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable samples 128

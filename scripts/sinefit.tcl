@@ -1,10 +1,3 @@
-# Three-parameter sine fit at a known frequency, and the SNDR of a record of output codes.
-#
-#   tclsh scripts/sinefit.tcl RECORD CYCLES
-#
-# RECORD holds one output code per line in sample order, and the tone makes CYCLES whole cycles in
-# the record. A record that cannot be read or fitted is an error, so a broken run prints no figure.
-
 namespace eval sinefit {
     variable minimum_samples 16
     variable least_amplitude 0.1   ;# codes, below this the record holds no signal

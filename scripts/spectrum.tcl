@@ -1,9 +1,3 @@
-# Spectrum of the model's 128-sample tone record as a small PNG, for the datasheet.
-#
-#   tclsh scripts/spectrum.tcl PARAMS PNG
-#
-# Plots with matplotlib when $PYTHON_EXE imports it, and with gnuplot otherwise.
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts model_run.tcl]
 
