@@ -96,7 +96,9 @@ proc agree::main {arguments} {
         (each cell schematic or extracted as signoff listed it), records in $dir"
 }
 
-if {[catch {agree::main $argv} message]} {
-    puts stderr "agree.tcl: $message"
-    exit 1
+if {[info exists argv0] && [file tail $argv0] eq "agree.tcl"} {
+    if {[catch {agree::main $argv} message]} {
+        puts stderr "agree.tcl: $message"
+        exit 1
+    }
 }

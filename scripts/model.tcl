@@ -25,7 +25,9 @@ proc model_main {arguments} {
     model_run::main [list $params [file join $dir model]]
 }
 
-if {[catch {model_main $argv} message]} {
-    puts stderr "model.tcl: $message"
-    exit 1
+if {[info exists argv0] && [file tail $argv0] eq "model.tcl"} {
+    if {[catch {model_main $argv} message]} {
+        puts stderr "model.tcl: $message"
+        exit 1
+    }
 }
