@@ -9,6 +9,9 @@
 .include ../spice/dauflash_analog.spice
 .include ../spice/encoder_cosim.spice
 
+* Only codes are judged here, so a relative tolerance of 1e-3 is enough. It halves the run time.
+.option reltol=1e-3
+
 * SUPPLY AND REFERENCE, RAMPED TOGETHER
 vsupply vdd_src 0 pwl(0 0 10n {vdd})
 rsupply vdd_src vdd 0.2
