@@ -450,7 +450,7 @@ proc params::write_text {path text} {
 proc params::log_errors {text} {
     set found {}
     foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|failed!|can't evaluate|undefined parameter|unable to open} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|failed!|can't evaluate|undefined parameter|unable to open|ic on non-existent node} $line]} {
             lappend found [string trim $line]
         }
     }

@@ -121,6 +121,15 @@ Vin15 in15 0 {vin15}
 Vref15 ref15_src 0 {ref15}
 Xs15 cmpn in15 ref15_src vdd vss harness_n
 
+* SR LATCH START STATE
+* Every decision starts from an operating point with q low, as in the offset benches, because an
+* operating point found after alter would otherwise start from the last decision's state.
+.ic v(xs1.q)=0 v(xs2.q)=0 v(xs3.q)=0 v(xs4.q)=0 v(xs5.q)=0 v(xs10.q)=0 v(xs11.q)=0 v(xs12.q)=0
+.ic v(xs13.q)=0 v(xs14.q)=0 v(xs15.q)=0 v(low_t6)=0 v(low_t7)=0 v(high_t8)=0 v(high_t9)=0
+.ic v(xs1.qb)={vdd} v(xs2.qb)={vdd} v(xs3.qb)={vdd} v(xs4.qb)={vdd} v(xs5.qb)={vdd} v(xs10.qb)={vdd}
+.ic v(xs11.qb)={vdd} v(xs12.qb)={vdd} v(xs13.qb)={vdd} v(xs14.qb)={vdd} v(xs15.qb)={vdd}
+.ic v(xcore_low.t6_b)={vdd} v(xcore_low.t7_b)={vdd} v(xcore_high.t8_b)={vdd} v(xcore_high.t9_b)={vdd}
+
 * LADDER
 * A ladder of its own gives the taps with this sample's resistor mismatch. Taps 6 to 9 are joined
 * by segments of the core's size, because the core's own segments are driven above.

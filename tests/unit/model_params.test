@@ -192,6 +192,10 @@ test echoed-garbled {a value that is no number fails} -body {
     params::echoed "offset_1 = nan(x)" offset_1
 } -returnCodes error -match glob -result "*which is no number"
 
+test log-errors {errors, failed measures and lost initial conditions are caught, notes are not} -body {
+    llength [params::log_errors "Note: Starting dynamic gmin stepping\nError: no such vector spread\nmeas tran t_clock failed!\nWarning : IC on non-existent node - q, ignored\nhold_noise = 5e-05"]
+} -result 3
+
 proc trip_log {offset bracket {extra ""}} {
     set lines {}
     for {set k 1} {$k <= 15} {incr k} {

@@ -1,0 +1,24 @@
+# Model parameters: decision sequence on the drawn slices
+
+## Cause
+
+The decide runs of `scripts/model_params.tcl` hold slices 7 and 8 of the drawn core with vh from a
+stiff source and move their taps. The first sequence flipped each slice at 10 mV right after a
+sample 100 mV on the other side. At tt (extracted, no mismatch) slice 7 then decided 1 at 10 mV
+below its trip point, so a sample 100 mV away moves the next trip point by more than 10 mV. This is
+the drawn PMOS slices' slow recovery from saturation that `core_decisions` also meets.
+
+The first ramp onto the trip point gave a vh level 41 mV below the trip point for slice 7 (tt),
+read from the latch's output difference, which is linear over a few millivolts only.
+
+At ss_cold slice 7's SR latch had not flipped 1.1 ns after its clock on the last 100 mV flip, where
+the run ended, and the run reported a wrong decision.
+
+## Fix
+
+- The flips at 1 mV and 10 mV follow samples 10 mV away, and the two flips at 100 mV come last.
+- The first decide run also ramps onto the start point and gives a first figure for the lag. The
+  second run aims its ramp's taps by that figure, so its decision lands within about 13 mV of the
+  trip point, and the rest is read from the line through the test at the trip point and the sample
+  10 mV above it.
+- The second run ends 5.5 ns into its last period.
