@@ -678,8 +678,8 @@ proc params::decide_analysis {stop data} {
     return "tran 20p [format %.6gn [expr {$stop * 1e9}]]\nset wr_singlescale\nset wr_vecnames\nwrdata $data vh cmpp cmpn trk_b t7 xcore.t7_b t8 xcore.t8_b tap6 tap7 tap8 tap9 xcore.xslice7@sep@oa xcore.xslice7@sep@ob xcore.xslice8@sep@oa xcore.xslice8@sep@ob\necho decide_done = 1"
 }
 
-# The three decide runs. start holds slice 7's and slice 8's trip points in vh - tap from the trip
-# search, which drew the core's mismatch apart. clocks is the front end's comparator clock instant
+# The decide runs. start holds slice 7's and slice 8's trip points in vh - tap from the trip
+# search, whose middle core draws the same mismatch as the core here. clocks is the front end's comparator clock instant
 # in the period and gap its distance from the instant where vh stops following the input, so each
 # ramp ends that long before this harness's own clocks. Returns a dict of figures.
 proc params::decide_figures {folder common vdd vrefn vrefp start clocks gap} {
@@ -689,13 +689,12 @@ proc params::decide_figures {folder common vdd vrefn vrefp start clocks gap} {
     set conductance [expr {1.0 / 400}]
     set ramp_slope 0.2e9
     set calibration [calibration_levels]
-    set own_clocks {}
     set flat [list @vh_pwl@ "0 $centre"]
     foreach name {6 7 8 9} level $calibration {lappend flat @tap${name}_pwl@ "0 $level"}
 
     # TAP SEGMENTS
     set analysis "op\nprint v(tap6) v(tap7) v(tap8) v(tap9)"
-    set log [run_deck $folder decide0 [deck decide.sp [concat $common $flat [list @analysis@ $analysis]]]]
+    set log [run_deck $folder decide_taps [deck decide.sp [concat $common $flat [list @analysis@ $analysis]]]]
     set taps {}
     foreach name {6 7 8 9} {lappend taps [echoed $log v(tap$name)]}
     set segments [segments $calibration $taps $conductance]
@@ -703,21 +702,32 @@ proc params::decide_figures {folder common vdd vrefn vrefp start clocks gap} {
 
     # HISTORIES
     # A test at the start point after a sample 10 mV above and one after a sample 10 mV below, then
-    # a ramp onto the start point after a sample above, which gives a first figure for its lag.
+    # a ramp onto the start point after a sample above, which gives a first figure for its lag. The
+    # latch's output difference is read before the decision has quite settled, so its zero can lie
+    # a little off the trip point of the decision itself. Only its differences are used, and the
+    # trip points of either history are placed around the start, which comes from the decisions of
+    # the trip search on the same mismatch draw.
+    set levels [list [expr {$centre + 10e-3}] $centre [expr {$centre - 10e-3}] $centre [expr {$centre + 10e-3}] ramp]
     set schedule {}
-    foreach vh [list [expr {$centre + 10e-3}] $centre [expr {$centre - 10e-3}] $centre [expr {$centre + 10e-3}] ramp] {
+    foreach vh $levels {
         lappend schedule [list $vh [lindex $start 0] [lindex $start 1]]
     }
-    set stop [expr {5 * $period + 3.6e-9}]
+    set count [llength $schedule]
+    set stop [expr {($count - 1) * $period + 3.6e-9}]
     set pwls [schedule_pwls $schedule $centre $segments $conductance [expr {$clocks - $gap}] $ramp_slope]
-    set map [concat $common $pwls [list @analysis@ [decide_analysis $stop decide1.txt]]]
-    run_deck $folder decide1 [string map [list @sep@ [dict get $common @sep@]] [deck decide.sp $map]]
-    set data [read_table [read_file [file join $folder decide1.txt]]]
+    set map [concat $common $pwls [list @analysis@ [decide_analysis $stop decide_history.txt]]]
+    run_deck $folder decide_history [string map [list @sep@ [dict get $common @sep@]] [deck decide.sp $map]]
+    set data [read_table [read_file [file join $folder decide_history.txt]]]
     check_taps $data $taps
+    set own_clocks {}
     foreach slice {7 8} index {0 1} {
-        set readings [slice_readings $data $vdd $slice [dict get $common @sep@] 6]
-        lassign [history_trips $readings [lindex $start $index]] above($slice) below($slice)
-        set neutral($slice) [expr {($above($slice) + $below($slice)) / 2.0}]
+        set readings [slice_readings $data $vdd $slice [dict get $common @sep@] $count]
+        set neutral($slice) [lindex $start $index]
+        lassign [history_trips $readings $neutral($slice)] above_read below_read
+        set shift [expr {($above_read - $below_read) / 2.0}]
+        set above($slice) [expr {$neutral($slice) + $shift}]
+        set below($slice) [expr {$neutral($slice) - $shift}]
+        dict set figures memory_${slice}_mv [expr {1000.0 * $shift}]
         set slope [expr {([metric_of $readings 1] - [metric_of $readings 2]) / 10e-3}]
         set first($slice) [expr {([metric_of $readings 6] - [metric_of $readings 2]) / $slope}]
         set aimed($slice) [expr {$above($slice) - $first($slice)}]
@@ -731,9 +741,9 @@ proc params::decide_figures {folder common vdd vrefn vrefp start clocks gap} {
     set count [llength $schedule]
     set stop [expr {($count - 1) * $period + 5.5e-9}]
     set pwls [schedule_pwls $schedule $centre $segments $conductance $ramp_end $ramp_slope]
-    set map [concat $common $pwls [list @analysis@ [decide_analysis $stop decide2.txt]]]
-    run_deck $folder decide2 [string map [list @sep@ [dict get $common @sep@]] [deck decide.sp $map]]
-    set data [read_table [read_file [file join $folder decide2.txt]]]
+    set map [concat $common $pwls [list @analysis@ [decide_analysis $stop decide_flips.txt]]]
+    run_deck $folder decide_flips [string map [list @sep@ [dict get $common @sep@]] [deck decide.sp $map]]
+    set data [read_table [read_file [file join $folder decide_flips.txt]]]
     check_taps $data $taps
     foreach slice {7 8} group {p n} {
         set readings [slice_readings $data $vdd $slice [dict get $common @sep@] $count]
@@ -751,19 +761,16 @@ proc params::decide_figures {folder common vdd vrefn vrefp start clocks gap} {
         if {$slope <= 0} {
             error "slice $slice: the latch's output difference does not rise with the input"
         }
-        set trip_above [expr {$above($slice) - 1e-3 - [metric_of $readings 2] / $slope}]
-        set trip_below [expr {$below($slice) + 1e-3 - [metric_of $readings 5] / $slope}]
-        dict set figures memory_${slice}_mv [expr {1000.0 * ($trip_above - $trip_below) / 2.0}]
 
         # Decision times against overdrive, each from the trip point of its own history.
         set u $neutral($slice)
         set flips [list \
-            2 [expr {$trip_above - ($above($slice) - 1e-3)}] 1_minus \
-            5 [expr {($below($slice) + 1e-3) - $trip_below}] 1_plus \
-            3 [expr {($u + 10e-3) - $trip_below}] 10_plus \
-            4 [expr {$trip_above - ($u - 10e-3)}] 10_minus \
-            12 [expr {($u + 0.1) - $trip_below}] 100_plus \
-            11 [expr {$trip_above - ($u - 0.1)}] 100_minus]
+            2 1e-3 1_minus \
+            5 1e-3 1_plus \
+            3 [expr {($u + 10e-3) - $below($slice)}] 10_plus \
+            4 [expr {$above($slice) - ($u - 10e-3)}] 10_minus \
+            12 [expr {($u + 0.1) - $below($slice)}] 100_plus \
+            11 [expr {$above($slice) - ($u - 0.1)}] 100_minus]
         set overdrives {}
         set times_of {}
         foreach {number overdrive label} $flips {
@@ -797,14 +804,16 @@ proc params::check_taps {data taps} {
 
 # TRIP POINTS
 
-# Parameters of the trip search: the core's two centres, the first core tap levels (the
+# Parameters of the trip search: the three cores' vh levels, the first core tap levels (the
 # calibration levels, which the search replaces), and every slice's own tap.
 proc params::trip_levels {vrefn vrefp} {
     set lsb [expr {($vrefp - $vrefn) / 16.0}]
     lassign [calibration_levels] a b c d
-    set text ".param vlow=[expr {$vrefn + 6.5 * $lsb}] vhigh=[expr {$vrefn + 8.5 * $lsb}]\n"
-    append text ".param low6=$a low7=$b low8=$c low9=$d high6=$a high7=$b high8=$c high9=$d\n"
-    append text ".csparam centre_low={vlow} centre_high={vhigh} tap_ohm={rtap}\n"
+    set text ".param vlow=[expr {$vrefn + 6 * $lsb}] vmid=[expr {$vrefn + 7.5 * $lsb}] vhigh=[expr {$vrefn + 9 * $lsb}]\n"
+    foreach core {low mid high} {
+        append text ".param ${core}6=$a ${core}7=$b ${core}8=$c ${core}9=$d\n"
+    }
+    append text ".csparam centre_low={vlow} centre_mid={vmid} centre_high={vhigh} tap_ohm={rtap}\n"
     for {set k 1} {$k <= 15} {incr k} {
         set tap [expr {$vrefn + $k * $lsb}]
         append text ".param ref$k=$tap vin$k=$tap\n.csparam ref$k={ref$k}\n"
@@ -887,7 +896,7 @@ proc params::main {arguments} {
 
     # TRIP POINTS
     set span 0.03
-    set map [concat $common [list @levels@ [trip_levels $vrefn $vrefp] @span@ $span @steps@ 9 @read_delay@ 1n]]
+    set map [concat $common [list @levels@ [trip_levels $vrefn $vrefp] @span@ $span @steps@ 8 @read_delay@ 1n]]
     set log [run_deck $folder trip [deck trip.sp $map]]
     lassign [trip_figures $log $span] trips offsets
 

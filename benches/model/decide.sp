@@ -5,25 +5,6 @@ model decisions: memory, decision time and sampling lag of the core's slices 7 a
 .include @stdcells@
 .option rshunt=1e12
 
-* SUPPLIES AND CLOCK
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vclock clock_src 0 pulse({vdd} 0 2n 125p 125p 1.875n 4n)
-Rclock clock_src clk 50
-Xclkgen clk trk trk_b cmpn cmpp enc_clk vdd vss clkgen
-
-* CLOCK LOADS
-* The wire loads of the converter, the track-and-hold's own inputs, and the clock pins of the
-* eleven slices outside the core, estimated from their gate areas (about 10 fF for a PMOS slice
-* and 17 fF for an NMOS slice).
-Xwire_cmpn cmpn vss cparasitic c=40f
-Xwire_cmpp cmpp vss cparasitic c=35f
-Xpins_cmpn cmpn vss cparasitic c=100f
-Xpins_cmpp cmpp vss cparasitic c=50f
-Xload_trk trk vss cparasitic c=15f
-Xload_trk_b trk_b vss cparasitic c=40f
-Xload_enc_clk enc_clk vss cparasitic c=20f
-
 * CORE HARNESS
 * The track-and-hold is held in hold and vh comes from a stiff source, so only the slices' own
 * memory is seen. Each tap comes through 400 ohm, and the control script solves for the source
@@ -46,14 +27,33 @@ Xbuf6 t6_buf t6 vdd vss sg13g2_buf_1
 Xbuf7 t7_buf t7 vdd vss sg13g2_buf_1
 Xbuf8 t8_buf t8 vdd vss sg13g2_buf_1
 Xbuf9 t9_buf t9 vdd vss sg13g2_buf_1
-.ic v(t7)=0 v(t8)=0
 
+* SUPPLIES AND CLOCK
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vclock clock_src 0 pulse({vdd} 0 2n 125p 125p 1.875n 4n)
+Rclock clock_src clk 50
+Xclkgen clk trk trk_b cmpn cmpp enc_clk vdd vss clkgen
+
+* CLOCK LOADS
+* The wire loads of the converter, the track-and-hold's own inputs, and the clock pins of the
+* eleven slices outside the core, estimated from their gate areas (about 10 fF for a PMOS slice
+* and 17 fF for an NMOS slice).
+Xwire_cmpn cmpn vss cparasitic c=40f
+Xwire_cmpp cmpp vss cparasitic c=35f
+Xpins_cmpn cmpn vss cparasitic c=100f
+Xpins_cmpp cmpp vss cparasitic c=50f
+Xload_trk trk vss cparasitic c=15f
+Xload_trk_b trk_b vss cparasitic c=40f
+Xload_enc_clk enc_clk vss cparasitic c=20f
+
+* START STATE
 * Every source starts at the calibration levels, so the operating point of every run is the same
 * and its tap voltages give the core's segment conductances.
+.ic v(t7)=0 v(t8)=0
 
 .control
 set num_threads=1
-
 save vh cmpp cmpn trk_b t7 xcore.t7_b t8 xcore.t8_b vh_src tap6 tap7 tap8 tap9
 save xcore.xslice7@sep@oa xcore.xslice7@sep@ob xcore.xslice8@sep@oa xcore.xslice8@sep@ob
 @analysis@

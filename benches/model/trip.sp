@@ -8,29 +8,33 @@ model trip points: the fifteen slices' trip points by bisection in one run
 .param rtap=400
 @levels@
 
-* SUPPLIES AND CLOCK
-* The bench clock falls once, so the comparators leave reset once in each transient.
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vclock clock_src 0 pulse({vdd} 0 0.1n 125p 125p 20n 40n)
-Rclock clock_src clk 50
-Xclkgen clk trk trk_b cmpn cmpp enc_clk vdd vss clkgen
-Xwire_cmpn cmpn vss cparasitic c=40f
-Xwire_cmpp cmpp vss cparasitic c=35f
-Xload_trk trk vss cparasitic c=15f
-Xload_trk_b trk_b vss cparasitic c=40f
-Xload_enc_clk enc_clk vss cparasitic c=20f
-
 * CORE HARNESSES
-* Both cores hold their track-and-hold in hold and take vh from a source through 50 ohm. Each tap
-* comes through 400 ohm, near the ladder's own impedance at taps 6 to 9, and the core's segments
-* join the taps, so the control section solves for the source levels that give the taps it wants.
-* The low core searches slices 6 and 7 with vh between their taps and the high core slices 8 and 9,
-* so no slice's input is more than half an LSB from its own threshold. The other group of each
-* core is held in reset.
+* Each core holds its track-and-hold in hold and takes vh from a stiff source, as the decide runs
+* do. Each tap comes through 400 ohm, near the ladder's own impedance at taps 6 to 9, and the core's
+* segments join the taps, so the control section solves for the source levels that give the taps it
+* wants. The middle core searches slices 7 and 8 with vh between their taps, so neither input is
+* more than half an LSB from its threshold, and the low and high cores search slices 6 and 9 at
+* their own thresholds. The other slice on the same clock keeps 50 mV on its own side, and the
+* other group is held in reset. The middle core comes first, so it draws the same mismatch as the
+* decide runs' core.
+Xcore_mid mid_vin mid_vh mid_trk mid_trk_b cmpn cmpp mid_tap6 mid_tap7 mid_tap8 mid_tap9 mid_t6 mid_t7 mid_t8 mid_t9 vdd vss core
+Vmid mid_src 0 {vmid}
+Rmid_vh mid_src mid_vh 5
+Rmid_vin mid_src mid_vin 50
+Rmid_trk mid_trk vss 50
+Rmid_trk_b mid_trk_b vdd 50
+Vmid6 mid6_src 0 {mid6}
+Rmid6 mid6_src mid_tap6 {rtap}
+Vmid7 mid7_src 0 {mid7}
+Rmid7 mid7_src mid_tap7 {rtap}
+Vmid8 mid8_src 0 {mid8}
+Rmid8 mid8_src mid_tap8 {rtap}
+Vmid9 mid9_src 0 {mid9}
+Rmid9 mid9_src mid_tap9 {rtap}
+
 Xcore_low low_vin low_vh low_trk low_trk_b vss cmpp low_tap6 low_tap7 low_tap8 low_tap9 low_t6 low_t7 low_t8 low_t9 vdd vss core
 Vlow low_src 0 {vlow}
-Rlow_vh low_src low_vh 50
+Rlow_vh low_src low_vh 5
 Rlow_vin low_src low_vin 50
 Rlow_trk low_trk vss 50
 Rlow_trk_b low_trk_b vdd 50
@@ -45,7 +49,7 @@ Rlow9 low9_src low_tap9 {rtap}
 
 Xcore_high high_vin high_vh high_trk high_trk_b cmpn vdd high_tap6 high_tap7 high_tap8 high_tap9 high_t6 high_t7 high_t8 high_t9 vdd vss core
 Vhigh high_src 0 {vhigh}
-Rhigh_vh high_src high_vh 50
+Rhigh_vh high_src high_vh 5
 Rhigh_vin high_src high_vin 50
 Rhigh_trk high_trk vss 50
 Rhigh_trk_b high_trk_b vdd 50
@@ -57,6 +61,19 @@ Vhigh8 high8_src 0 {high8}
 Rhigh8 high8_src high_tap8 {rtap}
 Vhigh9 high9_src 0 {high9}
 Rhigh9 high9_src high_tap9 {rtap}
+
+* SUPPLIES AND CLOCK
+* The bench clock falls once, so the comparators leave reset once in each transient.
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vclock clock_src 0 pulse({vdd} 0 0.1n 125p 125p 20n 40n)
+Rclock clock_src clk 50
+Xclkgen clk trk trk_b cmpn cmpp enc_clk vdd vss clkgen
+Xwire_cmpn cmpn vss cparasitic c=40f
+Xwire_cmpp cmpp vss cparasitic c=35f
+Xload_trk trk vss cparasitic c=15f
+Xload_trk_b trk_b vss cparasitic c=40f
+Xload_enc_clk enc_clk vss cparasitic c=20f
 
 * SLICE HARNESSES
 * As in the offset benches: the hold node is a cap_cmim of Ch's size driven through 50 ohm, and the
@@ -125,10 +142,10 @@ Xs15 cmpn in15 ref15_src vdd vss harness_n
 * Every decision starts from an operating point with q low, as in the offset benches, because an
 * operating point found after alter would otherwise start from the last decision's state.
 .ic v(xs1.q)=0 v(xs2.q)=0 v(xs3.q)=0 v(xs4.q)=0 v(xs5.q)=0 v(xs10.q)=0 v(xs11.q)=0 v(xs12.q)=0
-.ic v(xs13.q)=0 v(xs14.q)=0 v(xs15.q)=0 v(low_t6)=0 v(low_t7)=0 v(high_t8)=0 v(high_t9)=0
+.ic v(xs13.q)=0 v(xs14.q)=0 v(xs15.q)=0 v(low_t6)=0 v(mid_t7)=0 v(mid_t8)=0 v(high_t9)=0
 .ic v(xs1.qb)={vdd} v(xs2.qb)={vdd} v(xs3.qb)={vdd} v(xs4.qb)={vdd} v(xs5.qb)={vdd} v(xs10.qb)={vdd}
 .ic v(xs11.qb)={vdd} v(xs12.qb)={vdd} v(xs13.qb)={vdd} v(xs14.qb)={vdd} v(xs15.qb)={vdd}
-.ic v(xcore_low.t6_b)={vdd} v(xcore_low.t7_b)={vdd} v(xcore_high.t8_b)={vdd} v(xcore_high.t9_b)={vdd}
+.ic v(xcore_low.t6_b)={vdd} v(xcore_mid.t7_b)={vdd} v(xcore_mid.t8_b)={vdd} v(xcore_high.t9_b)={vdd}
 
 * LADDER
 * A ladder of its own gives the taps with this sample's resistor mismatch. Taps 6 to 9 are joined
@@ -149,16 +166,17 @@ save lad1 lad2 lad3 lad4 lad5 lad6 lad7 lad8 lad9 lad10 lad11 lad12 lad13 lad14 
 save xs1.xdut.oa xs1.xdut.ob xs2.xdut.oa xs2.xdut.ob xs3.xdut.oa xs3.xdut.ob xs4.xdut.oa xs4.xdut.ob
 save xs5.xdut.oa xs5.xdut.ob xs10.xdut.oa xs10.xdut.ob xs11.xdut.oa xs11.xdut.ob xs12.xdut.oa xs12.xdut.ob
 save xs13.xdut.oa xs13.xdut.ob xs14.xdut.oa xs14.xdut.ob xs15.xdut.oa xs15.xdut.ob
-save xcore_low.xslice6@sep@oa xcore_low.xslice6@sep@ob xcore_low.xslice7@sep@oa xcore_low.xslice7@sep@ob
-save xcore_high.xslice8@sep@oa xcore_high.xslice8@sep@ob xcore_high.xslice9@sep@oa xcore_high.xslice9@sep@ob
-save low_vh low_tap6 low_tap7 low_tap8 low_tap9 high_vh high_tap6 high_tap7 high_tap8 high_tap9
+save xcore_low.xslice6@sep@oa xcore_low.xslice6@sep@ob xcore_mid.xslice7@sep@oa xcore_mid.xslice7@sep@ob
+save xcore_mid.xslice8@sep@oa xcore_mid.xslice8@sep@ob xcore_high.xslice9@sep@oa xcore_high.xslice9@sep@ob
+save low_vh low_tap6 low_tap7 low_tap8 low_tap9 mid_vh mid_tap6 mid_tap7 mid_tap8 mid_tap9
+save high_vh high_tap6 high_tap7 high_tap8 high_tap9
 set slices = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
-set outputs_a = ( xs1.xdut.oa xs2.xdut.oa xs3.xdut.oa xs4.xdut.oa xs5.xdut.oa xcore_low.xslice6@sep@oa xcore_low.xslice7@sep@oa xcore_high.xslice8@sep@oa xcore_high.xslice9@sep@oa xs10.xdut.oa xs11.xdut.oa xs12.xdut.oa xs13.xdut.oa xs14.xdut.oa xs15.xdut.oa )
-set outputs_b = ( xs1.xdut.ob xs2.xdut.ob xs3.xdut.ob xs4.xdut.ob xs5.xdut.ob xcore_low.xslice6@sep@ob xcore_low.xslice7@sep@ob xcore_high.xslice8@sep@ob xcore_high.xslice9@sep@ob xs10.xdut.ob xs11.xdut.ob xs12.xdut.ob xs13.xdut.ob xs14.xdut.ob xs15.xdut.ob )
+set outputs_a = ( xs1.xdut.oa xs2.xdut.oa xs3.xdut.oa xs4.xdut.oa xs5.xdut.oa xcore_low.xslice6@sep@oa xcore_mid.xslice7@sep@oa xcore_mid.xslice8@sep@oa xcore_high.xslice9@sep@oa xs10.xdut.oa xs11.xdut.oa xs12.xdut.oa xs13.xdut.oa xs14.xdut.oa xs15.xdut.oa )
+set outputs_b = ( xs1.xdut.ob xs2.xdut.ob xs3.xdut.ob xs4.xdut.ob xs5.xdut.ob xcore_low.xslice6@sep@ob xcore_mid.xslice7@sep@ob xcore_mid.xslice8@sep@ob xcore_high.xslice9@sep@ob xs10.xdut.ob xs11.xdut.ob xs12.xdut.ob xs13.xdut.ob xs14.xdut.ob xs15.xdut.ob )
 
 * Vectors made before the first analysis stay in reach after every later one.
 let g = 1 / tap_ohm
-let segments = vector(6)
+let segments = vector(9)
 let ladder = vector(15)
 let span = @span@
 let steps = @steps@
@@ -167,16 +185,16 @@ let hi = vector(15) * 0 + span
 let target = vector(15) * 0
 let applied = vector(15) * 0
 let decided = vector(15) * 0
-let wanted = vector(8)
+let wanted = vector(12)
 let read_delay = @read_delay@
-let t_stop = 4n
+let t_stop = 3.5n
 let t_read = 0
 let step = 0
 
 * TAP SEGMENTS
 * One operating point with the core taps apart gives each core's three segment conductances from
 * the currents that its tap sources deliver.
-foreach core low high
+foreach core mid low high
   alter v{$core}6 dc = 0.50
   alter v{$core}7 dc = 0.55
   alter v{$core}8 dc = 0.60
@@ -184,7 +202,7 @@ foreach core low high
 end
 op
 let base = 0
-foreach core low high
+foreach core mid low high
   let t6 = v({$core}_tap6)
   let t7 = v({$core}_tap7)
   let t8 = v({$core}_tap8)
@@ -216,17 +234,21 @@ while step lt steps
     alter vin{$k} dc = $&value
   end
 
-* Core slices: the taps move, and the unused group's taps sit at vh.
-  let wanted[0] = centre_low - target[5]
-  let wanted[1] = centre_low - target[6]
-  let wanted[2] = centre_low
-  let wanted[3] = centre_low
-  let wanted[4] = centre_high
-  let wanted[5] = centre_high
-  let wanted[6] = centre_high - target[7]
-  let wanted[7] = centre_high - target[8]
+* Core slices: the taps move, and the sources come from the segment solve.
+  let wanted[0] = centre_mid + 0.05
+  let wanted[1] = centre_mid - target[6]
+  let wanted[2] = centre_mid - target[7]
+  let wanted[3] = centre_mid - 0.05
+  let wanted[4] = centre_low - target[5]
+  let wanted[5] = centre_low - 0.05
+  let wanted[6] = centre_low
+  let wanted[7] = centre_low
+  let wanted[8] = centre_high
+  let wanted[9] = centre_high
+  let wanted[10] = centre_high + 0.05
+  let wanted[11] = centre_high - target[8]
   let base = 0
-  foreach core low high
+  foreach core mid low high
     let a = wanted[base + 0]
     let b = wanted[base + 1]
     let c = wanted[base + 2]
@@ -279,8 +301,8 @@ while step lt steps
     let applied[$k - 1] = target[$k - 1]
   end
   let applied[5] = v(low_vh)[0] - v(low_tap6)[0]
-  let applied[6] = v(low_vh)[0] - v(low_tap7)[0]
-  let applied[7] = v(high_vh)[0] - v(high_tap8)[0]
+  let applied[6] = v(mid_vh)[0] - v(mid_tap7)[0]
+  let applied[7] = v(mid_vh)[0] - v(mid_tap8)[0]
   let applied[8] = v(high_vh)[0] - v(high_tap9)[0]
   let hi = decided * applied + (1 - decided) * hi
   let lo = decided * lo + (1 - decided) * applied

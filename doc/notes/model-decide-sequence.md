@@ -14,6 +14,12 @@ read from the latch's output difference, which is linear over a few millivolts o
 At ss_cold slice 7's SR latch had not flipped 1.1 ns after its clock on the last 100 mV flip, where
 the run ended, and the run reported a wrong decision.
 
+With mismatch (tt, sample 2) slice 7 decided 1 on its test 1 mV below the trip point after a
+sample above, although the latch's output difference read for the trip point was -6 mV there. The
+trip points of that read lay more than 1 mV off those of the decisions, because the decision is
+still moved after the read. The decide runs also started from the trip search's offsets of
+another mismatch draw, since the search's cores came after other instances in its deck.
+
 ## Fix
 
 - The flips at 1 mV and 10 mV follow samples 10 mV away, and the two flips at 100 mV come last.
@@ -22,3 +28,8 @@ the run ended, and the run reported a wrong decision.
   trip point, and the rest is read from the line through the test at the trip point and the sample
   10 mV above it.
 - The second run ends 5.5 ns into its last period.
+- The trip search places the core that searches slices 7 and 8 first in its deck, with vh between
+  their taps as in the decide runs, and the decide runs' core is first in theirs. Both then draw
+  the same mismatch for the core (the core's segment resistances agree to the last digit). The
+  decide runs place each history's trip point around the trip search's decision-based one and
+  take only differences from the latch's output difference.
