@@ -727,7 +727,7 @@ proc params::decide_figures {folder common vdd vrefn vrefp start clocks gap} {
         set shift [expr {($above_read - $below_read) / 2.0}]
         set above($slice) [expr {$neutral($slice) + $shift}]
         set below($slice) [expr {$neutral($slice) - $shift}]
-        dict set figures memory_${slice}_mv [expr {1000.0 * $shift}]
+        dict set figures first_memory_${slice}_mv [expr {1000.0 * $shift}]
         set slope [expr {([metric_of $readings 1] - [metric_of $readings 2]) / 10e-3}]
         set first($slice) [expr {([metric_of $readings 6] - [metric_of $readings 2]) / $slope}]
         set aimed($slice) [expr {$above($slice) - $first($slice)}]
@@ -756,21 +756,29 @@ proc params::decide_figures {folder common vdd vrefn vrefp start clocks gap} {
             }
         }
 
-        # Line through the test at the trip point (period 7) and the sample above it (period 8).
+        # Line through the test at the trip point (period 7) and the sample above it (period 8). The
+        # 1 mV tests lie near their own trip points, so the shift read from them is closer than the
+        # first one, whose tests stood a whole shift away.
         set slope [expr {([metric_of $readings 8] - [metric_of $readings 7]) / ($neutral($slice) + 10e-3 - $above($slice))}]
         if {$slope <= 0} {
             error "slice $slice: the latch's output difference does not rise with the input"
         }
+        set read_above [expr {$above($slice) - 1e-3 - [metric_of $readings 2] / $slope}]
+        set read_below [expr {$below($slice) + 1e-3 - [metric_of $readings 5] / $slope}]
+        set shift [expr {($read_above - $read_below) / 2.0}]
+        dict set figures memory_${slice}_mv [expr {1000.0 * $shift}]
+        set trip_above [expr {$neutral($slice) + $shift}]
+        set trip_below [expr {$neutral($slice) - $shift}]
 
         # Decision times against overdrive, each from the trip point of its own history.
         set u $neutral($slice)
         set flips [list \
-            2 1e-3 1_minus \
-            5 1e-3 1_plus \
-            3 [expr {($u + 10e-3) - $below($slice)}] 10_plus \
-            4 [expr {$above($slice) - ($u - 10e-3)}] 10_minus \
-            12 [expr {($u + 0.1) - $below($slice)}] 100_plus \
-            11 [expr {$above($slice) - ($u - 0.1)}] 100_minus]
+            2 [expr {$trip_above - ($above($slice) - 1e-3)}] 1_minus \
+            5 [expr {($below($slice) + 1e-3) - $trip_below}] 1_plus \
+            3 [expr {($u + 10e-3) - $trip_below}] 10_plus \
+            4 [expr {$trip_above - ($u - 10e-3)}] 10_minus \
+            12 [expr {($u + 0.1) - $trip_below}] 100_plus \
+            11 [expr {$trip_above - ($u - 0.1)}] 100_minus]
         set overdrives {}
         set times_of {}
         foreach {number overdrive label} $flips {
