@@ -28,6 +28,12 @@ another mismatch draw, since the search's cores came after other instances in it
   trip point, and the rest is read from the line through the test at the trip point and the sample
   10 mV above it.
 - The second run ends 5.5 ns into its last period.
+- The first shift of each history's trip point comes from tests at the trip search's trip point,
+  and the line through them and their pre-samples 10 mV away overstates it, because the latch's
+  output difference grows less than linearly over 10 mV (slice 7 at ss_cold: -3.15 mV against
+  -1.36 mV from the 1 mV tests). The memory is therefore read from the 1 mV tests, and the decision
+  time at 1 mV comes from the fit of all six flips against their overdrives from those trip
+  points (1.2 to 2.8 mV for the 1 mV tests at tt and ss_cold).
 - The trip search places the core that searches slices 7 and 8 first in its deck, with vh between
   their taps as in the decide runs, and the decide runs' core is first in theirs. Both then draw
   the same mismatch for the core (the core's segment resistances agree to the last digit). The

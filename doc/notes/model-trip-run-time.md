@@ -17,22 +17,26 @@ the last decision.
 ## Fix
 
 - Inputs and taps are bench sources moved with `alter`, so the circuit is parsed once and keeps its
-  mismatch draw. The search takes 9 steps over ±30 mV, which closes every bracket to 0.12 mV.
+  mismatch draw. The search takes 8 steps over ±30 mV, which closes every bracket to 0.23 mV, and
+  its trip point is the middle of the bracket.
 - Every operating point starts with q low (`.ic`), as in the offset benches. The drawn PMOS slices
   then trip 2.64 mV above their taps at tt, within the bracket of the 12-step search.
 - A decision is the sign of ob - oa 1.0 ns after the comparator clock. Reading at 0.6 ns moved the
-  drawn PMOS trip points by 0.17 mV. The first step runs to 4 ns and checks that the early sign
+  drawn PMOS trip points by 0.17 mV. The first step runs to 3.5 ns and checks that the early sign
   equals the late one for every slice.
 
+The search then holds three drawn cores (see Model parameters: decision sequence on the drawn
+slices), and a third core cost about a third more than two.
+
 The whole script then takes the CPU times below (user seconds of each ngspice run, extracted core,
-no mismatch, `signoff sim` with two runs beside each other on the shared machine).
+no mismatch, `signoff sim` at tt and ss_cold side by side on the shared machine).
 
 | Run | tt | ss_cold |
 |---|---|---|
-| front end, 11 periods | 37.7 | 36.3 |
-| trip search, 9 steps | 51.3 | 55.8 |
+| front end, 11 periods | 37.8 | 37.0 |
+| trip search, three cores and eleven slices, 8 steps | 64.3 | 69.2 |
 | decide, operating point | 0.8 | 0.8 |
-| decide, histories (6 periods) | 9.0 | 8.2 |
-| decide, flips and ramp (12 periods) | 18.6 | 16.6 |
-| noise, slices 7 and 8 | 1.2 | 1.1 |
-| total | 118.6 | 118.9 |
+| decide, histories and first ramp (6 periods) | 9.0 | 8.3 |
+| decide, flips, test and ramp (12 periods) | 18.6 | 17.4 |
+| noise, slices 7 and 8 | 1.3 | 1.1 |
+| total | 131.7 | 133.9 |
