@@ -634,7 +634,7 @@ proc params::metric_of {readings period} {
     return [dict get [lindex $readings [expr {$period - 1}]] metric]
 }
 
-# First decide run: each history's trip point from the line through its pre-sample 10 mV away and
+# History run: each history's trip point from the line through its pre-sample 10 mV away and
 # its test at the start point. Returns {above below}, in vh - tap.
 proc params::history_trips {readings start} {
     set slope_above [expr {([metric_of $readings 1] - [metric_of $readings 2]) / 10e-3}]
@@ -646,7 +646,7 @@ proc params::history_trips {readings start} {
         [expr {$start - [metric_of $readings 4] / $slope_below}]]
 }
 
-# Second decide run. Flips at 1 mV from each history's own trip point and at 10 mV follow samples
+# Flip run. Flips at 1 mV from each history's own trip point and at 10 mV follow samples
 # 10 mV away, then come a test at the trip point after a sample above, a ramp that ends on that trip
 # point at the hold edge after another sample above, and the flips at 100 mV last, because the
 # drawn slices recover slowly from a large overdrive. The ramp's taps are aimed so that its decision
