@@ -21,8 +21,8 @@ Vin vin_src 0 pwl(@vin_pwl@)
 Rin vin_src vin 50
 
 * START STATE
-* The boost capacitor starts charged, so the first hold is a valid sample, and every SR latch
-* starts low for the first level.
+* The boost capacitor starts charged and every SR latch starts low for the first level. The first
+* hold is still no valid sample, so the first level is held for two periods.
 .ic v(xcore.xth@sep@top)={@first@ + vdd} v(xcore.xth@sep@bot)=@first@
 .ic v(t1)=0 v(t2)=0 v(t3)=0 v(t4)=0 v(t5)=0 v(t6)=0 v(t7)=0 v(t8)=0
 .ic v(t9)=0 v(t10)=0 v(t11)=0 v(t12)=0 v(t13)=0 v(t14)=0 v(t15)=0

@@ -1,8 +1,9 @@
-model noise: kT/C on the hold node in track and the input-referred noise of one slice
+model noise: kT/C on the hold node and the input-referred noise of one slice
 
 .include @header@
 .include @netlist@
-.option rshunt=1e12
+* ngspice runs no .noise under KLU, so the sparse solver is named.
+.option rshunt=1e12 sparse
 .param level=@level@
 
 * The track-and-hold is held in hold and vh is driven from the 50 ohm source, so the noise on vh
