@@ -333,7 +333,7 @@ proc params::front_figures {data vdd vrefn vrefp sep} {
             set start($p) [crossing $times $clk $half rise [expr {$base - 0.2e-9}] [expr {$base + 0.4e-9}]]
         }
         set hold($p) [crossing $times $trk_b $half rise [expr {$base + 1.5e-9}] [expr {$base + 3.0e-9}]]
-        set edge($p) [crossing $times $trk_b [expr {0.1 * $vdd}] rise [expr {$base + 1.5e-9}] [expr {$base + 3.0e-9}]]
+        set edge($p) [expr {$base + 2.0e-9}]
         set clock_p($p) [crossing $times $cmpp $half fall $hold($p) [expr {$base + 3.9e-9}]]
         set clock_n($p) [crossing $times $cmpn $half rise $hold($p) [expr {$base + 3.9e-9}]]
     }
@@ -358,9 +358,10 @@ proc params::front_figures {data vdd vrefn vrefp sep} {
     dict set figures hold_ns [expr {[mean $list_hold] * 1e9}]
 
     # HELD VALUES
-    # The tracked value is read where trk_b starts to rise, because the pedestal capacitor lifts vh
-    # from there on while the switch still conducts. The held value is read at the decision of the
-    # slice nearest the input, or 1.5 ns after its clock, and before the input moves again.
+    # The tracked value is read where the bench clock starts to fall, as ped_kick reads it, because
+    # vh already moves by a millivolt or more before trk_b rises. The held value is read at the
+    # decision of the slice nearest the input, or 1.5 ns after its clock, and before the input
+    # moves again.
     for {set p 0} {$p <= $count} {incr p} {
         set level [expr {$p < $count ? [lindex $levels $p] : 0.6}]
         set k [nearest_slice $level $vrefn $lsb]
@@ -376,8 +377,8 @@ proc params::front_figures {data vdd vrefn vrefp sep} {
 
     # STEPS
     # Period 3 tracks the rising and period 4 the falling full-scale step. The exponential is fitted
-    # where the error has fallen below a quarter of the step, up to the start of the hold edge, and
-    # the error left there decays on to the hold edge.
+    # where the error has fallen below a quarter of the step, up to the tracked reading, and the
+    # error left there decays on to the hold edge (trk_b at half the supply).
     foreach p {2 3} name {rise fall} {
         set level [lindex $levels $p]
         set step [expr {$before([expr {$p - 1}]) - $level}]
@@ -401,8 +402,8 @@ proc params::front_figures {data vdd vrefn vrefp sep} {
     dict set figures track_ns [expr {$tau_mean * log(1.0 / $memory_mean) * 1e9}]
 
     # PEDESTAL PLUS KICK
-    # The later levels follow steps of 150 mV at most, and what is left of each step at the start of
-    # the hold edge decays on to the hold edge before the tracked value is taken.
+    # The later levels follow steps of 150 mV at most, and what is left of each step at the tracked
+    # reading decays on to the hold edge before the tracked value is taken.
     set ped {}
     foreach level [pedestal_levels] {
         set p [expr {$level == 0.3 ? 1 : [lsearch -real -start 4 $levels $level]}]
