@@ -33,10 +33,14 @@ no mismatch, `signoff sim` at tt and ss_cold side by side on the shared machine)
 
 | Run | tt | ss_cold |
 |---|---|---|
-| front end, 11 periods | 37.8 | 37.0 |
-| trip search, three cores and eleven slices, 8 steps | 64.3 | 69.2 |
+| front end, 11 periods | 38.5 | 37.6 |
+| trip search, three cores and eleven slices, 8 steps | 68.1 | 72.3 |
 | decide, operating point | 0.8 | 0.8 |
-| decide, histories and first ramp (6 periods) | 9.0 | 8.3 |
-| decide, flips, test and ramp (12 periods) | 18.6 | 17.4 |
-| noise, slices 7 and 8 | 1.3 | 1.1 |
-| total | 131.7 | 133.9 |
+| decide, histories and first ramp (6 periods) | 9.2 | 8.5 |
+| decide, flips, test and ramp (12 periods) | 19.5 | 17.3 |
+| noise, slices 7 and 8 | 1.3 | 1.2 |
+| total | 137.3 | 137.7 |
+
+With mismatch the two samples at ss_cold took 148.9 s and 134.5 s in all, and the two at tt
+156.0 s and 142.5 s, while other simulations loaded the machine. That is under the 3 CPU-minutes
+of one call, with about 30 s to spare on a loaded machine.
