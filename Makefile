@@ -2,7 +2,7 @@
 
 XSCHEMRC := xschem/xschemrc
 CELLS    := th cmp_p cmp_n ladder ladder_mid clkgen
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/cmp_p_wired.spice build/netlist/cmp_n_wired.spice
 CONFIG   := signoff/dauflash.toml
 CONFIGS  := signoff/core.toml signoff/dauflash.toml
 CORNER   ?= tt
@@ -22,6 +22,10 @@ build/netlist/%.spice: xschem/%.sch $(XSCHEMRC)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
+
+# SLICES OUTSIDE THE CORE, WITH THE DRAWN SLICES' WIRING
+build/netlist/%_wired.spice: build/netlist/%.spice scripts/wired_slice.tcl
+	tclsh scripts/wired_slice.tcl $* $< $@
 
 # CORE LAYOUT
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

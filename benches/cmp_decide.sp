@@ -1,6 +1,8 @@
 cmp_decide: comparator decision time at 1 mV from each slice's own trip point under either history, on the core's slices
 
 .include ../spice/core.spice
+.include ../build/netlist/cmp_p_wired.spice
+.include ../build/netlist/cmp_n_wired.spice
 .include ../build/netlist/ladder.spice
 .include ../build/netlist/clkgen.spice
 .include sg13g2_stdcell.spice
@@ -51,17 +53,17 @@ Xcore vin vh trk trk_b cmpn cmpp tap6 tap7 tap8 tap9 t6 t7 t8 t9 vdd vss core
 Xmoved movedp movedn moved1 moved2 moved3 moved4 moved5 tap6 tap9 moved10 moved11 moved12 moved13 moved14 moved15 vss ladder
 Xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 ladder6 ladder9 tap10 tap11 tap12 tap13 tap14 tap15 vss ladder
 Xladder_mid ladder6 ladder7 ladder8 ladder9 vss ladder_mid
-Xslice1 vh tap1 cmpp t1 t1_b vdd vss cmp_p
-Xslice2 vh tap2 cmpp t2 t2_b vdd vss cmp_p
-Xslice3 vh tap3 cmpp t3 t3_b vdd vss cmp_p
-Xslice4 vh tap4 cmpp t4 t4_b vdd vss cmp_p
-Xslice5 vh tap5 cmpp t5 t5_b vdd vss cmp_p
-Xslice10 vh tap10 cmpn t10 t10_b vdd vss cmp_n
-Xslice11 vh tap11 cmpn t11 t11_b vdd vss cmp_n
-Xslice12 vh tap12 cmpn t12 t12_b vdd vss cmp_n
-Xslice13 vh tap13 cmpn t13 t13_b vdd vss cmp_n
-Xslice14 vh tap14 cmpn t14 t14_b vdd vss cmp_n
-Xslice15 vh tap15 cmpn t15 t15_b vdd vss cmp_n
+Xslice1 vh tap1 cmpp t1 t1_b vdd vss cmp_p_wired
+Xslice2 vh tap2 cmpp t2 t2_b vdd vss cmp_p_wired
+Xslice3 vh tap3 cmpp t3 t3_b vdd vss cmp_p_wired
+Xslice4 vh tap4 cmpp t4 t4_b vdd vss cmp_p_wired
+Xslice5 vh tap5 cmpp t5 t5_b vdd vss cmp_p_wired
+Xslice10 vh tap10 cmpn t10 t10_b vdd vss cmp_n_wired
+Xslice11 vh tap11 cmpn t11 t11_b vdd vss cmp_n_wired
+Xslice12 vh tap12 cmpn t12 t12_b vdd vss cmp_n_wired
+Xslice13 vh tap13 cmpn t13 t13_b vdd vss cmp_n_wired
+Xslice14 vh tap14 cmpn t14 t14_b vdd vss cmp_n_wired
+Xslice15 vh tap15 cmpn t15 t15_b vdd vss cmp_n_wired
 
 * ENCODER INPUT BUFFERS ON THE CORE SLICES
 Xbuf6 t6_buf t6 vdd vss sg13g2_buf_1

@@ -1,7 +1,7 @@
 cmp_follow: preamplifier output after the hold node stops at the end of a track ramp
 
-.include ../build/netlist/cmp_p.spice
-.include ../build/netlist/cmp_n.spice
+.include ../build/netlist/cmp_p_wired.spice
+.include ../build/netlist/cmp_n_wired.spice
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
@@ -18,12 +18,12 @@ Vss vss 0 0
 .subckt slice_p vdd vss params: level=0.45
 Vinp inp 0 PWL(0 {level - 2n * slope} 2n {level})
 Vinn inn 0 {level}
-Xdut inp inn vdd q qb vdd vss cmp_p
+Xdut inp inn vdd q qb vdd vss cmp_p_wired
 .ends
 .subckt slice_n vdd vss params: level=0.75
 Vinp inp 0 PWL(0 {level - 2n * slope} 2n {level})
 Vinn inn 0 {level}
-Xdut inp inn vss q qb vdd vss cmp_n
+Xdut inp inn vss q qb vdd vss cmp_n_wired
 .ends
 Xs1 vdd vss slice_p level={vrefn + 1 * (vrefp - vrefn) / 16}
 Xs2 vdd vss slice_p level={vrefn + 6 * (vrefp - vrefn) / 16}

@@ -1,6 +1,6 @@
 offset_p: PMOS-input comparator offset at 0.3375 V and 0.5625 V
 
-.include ../build/netlist/cmp_p.spice
+.include ../build/netlist/cmp_p_wired.spice
 .include sg13g2_stdcell.spice
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
@@ -23,7 +23,7 @@ Xct tap vss cap_cmim w=18e-6 l=18e-6 m=1
 Vclk clk_src 0 PULSE(0 {vdd} 2.12n 125p 125p 1.875n 4n)
 Rclk clk_src clk_in 50
 Xclk clk clk_in vdd vss sg13g2_inv_4
-Xdut vh tap clk q qb vdd vss cmp_p
+Xdut vh tap clk q qb vdd vss cmp_p_wired
 Xbq q_buf q vdd vss sg13g2_buf_1
 Xbqb qb_buf qb vdd vss sg13g2_buf_1
 .ends

@@ -1,6 +1,8 @@
 ped_kick: pedestal and comparator kickback on the hold node at DC inputs
 
 .include ../spice/core.spice
+.include ../build/netlist/cmp_p_wired.spice
+.include ../build/netlist/cmp_n_wired.spice
 .include ../build/netlist/ladder.spice
 .include ../build/netlist/clkgen.spice
 .include sg13g2_stdcell.spice
@@ -28,17 +30,17 @@ Vrefn vrefn_src 0 {vrefn}
 Rrefn vrefn_src vrefn 10
 Xclkgen clk trk trk_b cmpn cmpp enc_clk vdd vss clkgen
 Xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vss ladder
-Xslice1 vh tap1 cmpp_slices t1 t1_b vdd vss cmp_p
-Xslice2 vh tap2 cmpp_slices t2 t2_b vdd vss cmp_p
-Xslice3 vh tap3 cmpp_slices t3 t3_b vdd vss cmp_p
-Xslice4 vh tap4 cmpp_slices t4 t4_b vdd vss cmp_p
-Xslice5 vh tap5 cmpp_slices t5 t5_b vdd vss cmp_p
-Xslice10 vh tap10 cmpn_slices t10 t10_b vdd vss cmp_n
-Xslice11 vh tap11 cmpn_slices t11 t11_b vdd vss cmp_n
-Xslice12 vh tap12 cmpn_slices t12 t12_b vdd vss cmp_n
-Xslice13 vh tap13 cmpn_slices t13 t13_b vdd vss cmp_n
-Xslice14 vh tap14 cmpn_slices t14 t14_b vdd vss cmp_n
-Xslice15 vh tap15 cmpn_slices t15 t15_b vdd vss cmp_n
+Xslice1 vh tap1 cmpp_slices t1 t1_b vdd vss cmp_p_wired
+Xslice2 vh tap2 cmpp_slices t2 t2_b vdd vss cmp_p_wired
+Xslice3 vh tap3 cmpp_slices t3 t3_b vdd vss cmp_p_wired
+Xslice4 vh tap4 cmpp_slices t4 t4_b vdd vss cmp_p_wired
+Xslice5 vh tap5 cmpp_slices t5 t5_b vdd vss cmp_p_wired
+Xslice10 vh tap10 cmpn_slices t10 t10_b vdd vss cmp_n_wired
+Xslice11 vh tap11 cmpn_slices t11 t11_b vdd vss cmp_n_wired
+Xslice12 vh tap12 cmpn_slices t12 t12_b vdd vss cmp_n_wired
+Xslice13 vh tap13 cmpn_slices t13 t13_b vdd vss cmp_n_wired
+Xslice14 vh tap14 cmpn_slices t14 t14_b vdd vss cmp_n_wired
+Xslice15 vh tap15 cmpn_slices t15 t15_b vdd vss cmp_n_wired
 
 * ESTIMATED WIRE LOADS OUTSIDE THE CORE
 Xwire_vh vh vss cparasitic c=60f
@@ -79,21 +81,21 @@ Vrefn vrefn_src 0 {vrefn}
 Rrefn vrefn_src vrefn 10
 Xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vss ladder
 Xladder_mid tap6 tap7 tap8 tap9 vss ladder_mid
-Xslice1 input tap1 cmpp t1 t1_b vdd vss cmp_p
-Xslice2 input tap2 cmpp t2 t2_b vdd vss cmp_p
-Xslice3 input tap3 cmpp t3 t3_b vdd vss cmp_p
-Xslice4 input tap4 cmpp t4 t4_b vdd vss cmp_p
-Xslice5 input tap5 cmpp t5 t5_b vdd vss cmp_p
-Xslice6 input tap6 cmpp t6 t6_b vdd vss cmp_p
-Xslice7 input tap7 cmpp t7 t7_b vdd vss cmp_p
-Xslice8 input tap8 cmpn t8 t8_b vdd vss cmp_n
-Xslice9 input tap9 cmpn t9 t9_b vdd vss cmp_n
-Xslice10 input tap10 cmpn t10 t10_b vdd vss cmp_n
-Xslice11 input tap11 cmpn t11 t11_b vdd vss cmp_n
-Xslice12 input tap12 cmpn t12 t12_b vdd vss cmp_n
-Xslice13 input tap13 cmpn t13 t13_b vdd vss cmp_n
-Xslice14 input tap14 cmpn t14 t14_b vdd vss cmp_n
-Xslice15 input tap15 cmpn t15 t15_b vdd vss cmp_n
+Xslice1 input tap1 cmpp t1 t1_b vdd vss cmp_p_wired
+Xslice2 input tap2 cmpp t2 t2_b vdd vss cmp_p_wired
+Xslice3 input tap3 cmpp t3 t3_b vdd vss cmp_p_wired
+Xslice4 input tap4 cmpp t4 t4_b vdd vss cmp_p_wired
+Xslice5 input tap5 cmpp t5 t5_b vdd vss cmp_p_wired
+Xslice6 input tap6 cmpp t6 t6_b vdd vss cmp_p_wired
+Xslice7 input tap7 cmpp t7 t7_b vdd vss cmp_p_wired
+Xslice8 input tap8 cmpn t8 t8_b vdd vss cmp_n_wired
+Xslice9 input tap9 cmpn t9 t9_b vdd vss cmp_n_wired
+Xslice10 input tap10 cmpn t10 t10_b vdd vss cmp_n_wired
+Xslice11 input tap11 cmpn t11 t11_b vdd vss cmp_n_wired
+Xslice12 input tap12 cmpn t12 t12_b vdd vss cmp_n_wired
+Xslice13 input tap13 cmpn t13 t13_b vdd vss cmp_n_wired
+Xslice14 input tap14 cmpn t14 t14_b vdd vss cmp_n_wired
+Xslice15 input tap15 cmpn t15 t15_b vdd vss cmp_n_wired
 Xwire_cmpn cmpn vss cparasitic c=40f
 Xwire_cmpp cmpp vss cparasitic c=35f
 Xwire_core_cmpn cmpn vss cparasitic c=15f

@@ -1,6 +1,8 @@
 th_settle: track-and-hold settling after a full-scale step in hold
 
 .include ../spice/core.spice
+.include ../build/netlist/cmp_p_wired.spice
+.include ../build/netlist/cmp_n_wired.spice
 .include ../build/netlist/ladder.spice
 .include ../build/netlist/clkgen.spice
 .include sg13g2_stdcell.spice
@@ -41,17 +43,17 @@ Rrefn vrefn_src vrefn 50
 Xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vss ladder
 
 * HOLD NODE LOAD
-Xcmp1 vh tap1 cmpp q1 qb1 vdd vss cmp_p
-Xcmp2 vh tap2 cmpp q2 qb2 vdd vss cmp_p
-Xcmp3 vh tap3 cmpp q3 qb3 vdd vss cmp_p
-Xcmp4 vh tap4 cmpp q4 qb4 vdd vss cmp_p
-Xcmp5 vh tap5 cmpp q5 qb5 vdd vss cmp_p
-Xcmp10 vh tap10 cmpn q10 qb10 vdd vss cmp_n
-Xcmp11 vh tap11 cmpn q11 qb11 vdd vss cmp_n
-Xcmp12 vh tap12 cmpn q12 qb12 vdd vss cmp_n
-Xcmp13 vh tap13 cmpn q13 qb13 vdd vss cmp_n
-Xcmp14 vh tap14 cmpn q14 qb14 vdd vss cmp_n
-Xcmp15 vh tap15 cmpn q15 qb15 vdd vss cmp_n
+Xcmp1 vh tap1 cmpp q1 qb1 vdd vss cmp_p_wired
+Xcmp2 vh tap2 cmpp q2 qb2 vdd vss cmp_p_wired
+Xcmp3 vh tap3 cmpp q3 qb3 vdd vss cmp_p_wired
+Xcmp4 vh tap4 cmpp q4 qb4 vdd vss cmp_p_wired
+Xcmp5 vh tap5 cmpp q5 qb5 vdd vss cmp_p_wired
+Xcmp10 vh tap10 cmpn q10 qb10 vdd vss cmp_n_wired
+Xcmp11 vh tap11 cmpn q11 qb11 vdd vss cmp_n_wired
+Xcmp12 vh tap12 cmpn q12 qb12 vdd vss cmp_n_wired
+Xcmp13 vh tap13 cmpn q13 qb13 vdd vss cmp_n_wired
+Xcmp14 vh tap14 cmpn q14 qb14 vdd vss cmp_n_wired
+Xcmp15 vh tap15 cmpn q15 qb15 vdd vss cmp_n_wired
 * The core carries 30 fF of its own vh trunk. This is the rest, along the other eleven slices.
 Cwire vh vss 60f
 

@@ -1,6 +1,8 @@
 * dauflash analog top: clock generator, ladder, core and the other eleven slices
 
 .include core.spice
+.include ../build/netlist/cmp_p_wired.spice
+.include ../build/netlist/cmp_n_wired.spice
 .include ../build/netlist/ladder.spice
 .include ../build/netlist/clkgen.spice
 

@@ -8,19 +8,19 @@ xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap9 tap10 tap11 tap12 tap13 t
 xcore vin vh trk trk_b cmpn cmpp tap6 tap7 tap8 tap9 t6 t7 t8 t9 vdd vss core
 
 * PMOS SLICES 1 TO 5
-xslice1 vh tap1 cmpp t1 t1_b vdd vss cmp_p
-xslice2 vh tap2 cmpp t2 t2_b vdd vss cmp_p
-xslice3 vh tap3 cmpp t3 t3_b vdd vss cmp_p
-xslice4 vh tap4 cmpp t4 t4_b vdd vss cmp_p
-xslice5 vh tap5 cmpp t5 t5_b vdd vss cmp_p
+xslice1 vh tap1 cmpp t1 t1_b vdd vss cmp_p_wired
+xslice2 vh tap2 cmpp t2 t2_b vdd vss cmp_p_wired
+xslice3 vh tap3 cmpp t3 t3_b vdd vss cmp_p_wired
+xslice4 vh tap4 cmpp t4 t4_b vdd vss cmp_p_wired
+xslice5 vh tap5 cmpp t5 t5_b vdd vss cmp_p_wired
 
 * NMOS SLICES 10 TO 15
-xslice10 vh tap10 cmpn t10 t10_b vdd vss cmp_n
-xslice11 vh tap11 cmpn t11 t11_b vdd vss cmp_n
-xslice12 vh tap12 cmpn t12 t12_b vdd vss cmp_n
-xslice13 vh tap13 cmpn t13 t13_b vdd vss cmp_n
-xslice14 vh tap14 cmpn t14 t14_b vdd vss cmp_n
-xslice15 vh tap15 cmpn t15 t15_b vdd vss cmp_n
+xslice10 vh tap10 cmpn t10 t10_b vdd vss cmp_n_wired
+xslice11 vh tap11 cmpn t11 t11_b vdd vss cmp_n_wired
+xslice12 vh tap12 cmpn t12 t12_b vdd vss cmp_n_wired
+xslice13 vh tap13 cmpn t13 t13_b vdd vss cmp_n_wired
+xslice14 vh tap14 cmpn t14 t14_b vdd vss cmp_n_wired
+xslice15 vh tap15 cmpn t15 t15_b vdd vss cmp_n_wired
 
 * ESTIMATED WIRE LOADS
 * The vh trunk and the comparator clocks run along eleven more slices at about 15 um each,

@@ -86,7 +86,7 @@ Xr2 t1 t2 vss rppd w=4e-6 l=1.3e-6 b=0 m=1
 Xr3 t2 t3 vss rppd w=4e-6 l=1.3e-6 b=0 m=1
 Xr4 t3 tap vss rppd w=4e-6 l=1.3e-6 b=0 m=1
 Xct tap vss cap_cmim w=18e-6 l=18e-6 m=1
-Xdut vh tap clock q qb vdd vss cmp_p
+Xdut vh tap clock q qb vdd vss cmp_p_wired
 Xbq q_buf q vdd vss sg13g2_buf_1
 Xbqb qb_buf qb vdd vss sg13g2_buf_1
 .ends
@@ -99,7 +99,7 @@ Xr2 t1 t2 vss rppd w=4e-6 l=1.3e-6 b=0 m=1
 Xr3 t2 t3 vss rppd w=4e-6 l=1.3e-6 b=0 m=1
 Xr4 t3 tap vss rppd w=4e-6 l=1.3e-6 b=0 m=1
 Xct tap vss cap_cmim w=18e-6 l=18e-6 m=1
-Xdut vh tap clock q qb vdd vss cmp_n
+Xdut vh tap clock q qb vdd vss cmp_n_wired
 Xbq q_buf q vdd vss sg13g2_buf_1
 Xbqb qb_buf qb vdd vss sg13g2_buf_1
 .ends
