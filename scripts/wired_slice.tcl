@@ -8,11 +8,11 @@
 # capacitance-only extraction (make core-parasitics: slice 6 for cmp_p, slice 8 for cmp_n).
 
 set loads(cmp_p) {
-    pn 15.9 pp 15.6 ptail 12.2 pbias 12.1 tail 5.9 da 6.1 db 6.4
-    oa 12.2 ob 12.3 oa_b 8.4 ob_b 8.5 q 25.6 qb 27.5 qx 3.6 qbx 3.6
+    pn 15.8 pp 15.3 ptail 12.2 pbias 11.3 tail 5.9 da 6.1 db 6.2
+    oa 12.1 ob 12.3 oa_b 8.0 ob_b 8.5 q 24.1 qb 25.9 qx 3.7 qbx 3.7
 }
 set loads(cmp_n) {
-    nn 14.2 np 12.6 ntail 11.0 nbias 7.5 tail 5.9 da 5.0 db 5.2
+    nn 14.7 np 13.1 ntail 11.0 nbias 7.5 tail 5.9 da 5.0 db 5.2
     oa 11.6 ob 11.7 oa_b 7.5 ob_b 7.9 q 24.7 qb 26.6 qx 3.7 qbx 3.7
 }
 

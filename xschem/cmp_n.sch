@@ -6,7 +6,7 @@ S {}
 E {}
 T {NMOS-input static preamplifier into an NMOS-input StrongARM with a NOR SR latch behind matched inverters} -600 -1200 0 0 0.3 0.3 {}
 T {The latch evaluates while clk is high. q is 1 when inp is above inn, and holds through reset} -600 -1170 0 0 0.3 0.3 {}
-T {The preamplifier's loads go to vdd, so the latch's pair sees about 0.9 V of Vgs at every slice} -600 -1140 0 0 0.3 0.3 {}
+T {The preamplifier's loads go to vdd, so the latch's pair sees about 1 V of Vgs at every slice} -600 -1140 0 0 0.3 0.3 {}
 T {RB sets the current of the diode MB from vdd and MN0 mirrors it. The bias is passive, so there is no start-up state} -600 -1110 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -600 -900 0 0 {name=p0 lab=inp}
 C {devices/ipin.sym} -600 -870 0 0 {name=p1 lab=inn}
@@ -42,11 +42,11 @@ C {devices/lab_pin.sym} 20 -130 0 1 {name=l_MN2_d lab=np}
 C {devices/lab_pin.sym} -20 -100 0 1 {name=l_MN2_g lab=inn}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l_MN2_s lab=ntail}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l_MN2_b lab=vss}
-C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=RL1 w=1e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=RL1 w=1e-6 l=56e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 70 0 1 {name=l_RL1_p lab=vdd}
 C {devices/lab_pin.sym} 0 130 0 1 {name=l_RL1_m lab=nn}
-T {Loads about 21 kohm: gain about 5, outputs near vdd - 0.3 V. The output time constant, about 0.33 ns, is close to cmp_p's} 60 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 -900 0 0 {name=RL2 w=1e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Loads about 15 kohm, outputs near vdd - 0.2 V, shortened with cmp_p's so both recover from a full-scale step before the clock with the drawn wiring} 60 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 -900 0 0 {name=RL2 w=1e-6 l=56e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 -930 0 1 {name=l_RL2_p lab=vdd}
 C {devices/lab_pin.sym} 400 -870 0 1 {name=l_RL2_m lab=np}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -700 0 0 {name=MT l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {PMOS-input static preamplifier into a PMOS-input StrongARM with a NAND SR latch behind matched inverters} -600 -1200 0 0 0.3 0.3 {}
 T {The latch evaluates while clkb is low. q is 1 when inp is above inn, and holds through reset} -600 -1170 0 0 0.3 0.3 {}
-T {The preamplifier's loads go to vss, so the latch's pair sees about 0.8 V of Vsg at every slice} -600 -1140 0 0 0.3 0.3 {}
+T {The preamplifier's loads go to vss, so the latch's pair sees about 0.9 V of Vsg at every slice} -600 -1140 0 0 0.3 0.3 {}
 T {RB sets the current of the diode MB from vdd and MP0 mirrors it. The bias is passive, so there is no start-up state} -600 -1110 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -600 -900 0 0 {name=p0 lab=inp}
 C {devices/ipin.sym} -600 -870 0 0 {name=p1 lab=inn}
@@ -42,11 +42,11 @@ C {devices/lab_pin.sym} 20 -130 0 1 {name=l_MP2_s lab=ptail}
 C {devices/lab_pin.sym} -20 -100 0 1 {name=l_MP2_g lab=inn}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l_MP2_d lab=pp}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l_MP2_b lab=vdd}
-C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=RL1 w=1e-6 l=86e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=RL1 w=1e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 70 0 1 {name=l_RL1_p lab=pn}
 C {devices/lab_pin.sym} 0 130 0 1 {name=l_RL1_m lab=vss}
-T {Loads about 22 kohm: gain about 4 at the same current, outputs near 0.27 V. 6 um longer than cmp_n's, so both groups sample vh at the same instant (cmp_skew)} 60 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 -900 0 0 {name=RL2 w=1e-6 l=86e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Loads about 15 kohm, outputs near 0.19 V. 22 kohm gave more gain, but with the drawn wiring the outputs had not recovered from a full-scale step by the clock at ss (startup). 4 um longer than cmp_n's, as their time constants differ} 60 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 -900 0 0 {name=RL2 w=1e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 -930 0 1 {name=l_RL2_p lab=pp}
 C {devices/lab_pin.sym} 400 -870 0 1 {name=l_RL2_m lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -700 0 0 {name=MT l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
