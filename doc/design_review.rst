@@ -92,9 +92,10 @@ CI through ``signoff run signoff/dauflash.toml`` at all five corners unless the 
      - A straight-line pedestal in the model is only offset and gain, which the sine fit removes,
        so the model can pass SNDR where the transistors miss it.
      - medium
-     - The model will take pedestal plus kick as a table over the ped_kick inputs at the same
-       corner.
-     - Not built yet. The model is listed as open with this rule in its entry.
+     - The model takes pedestal plus kick as a table over the ped_kick input levels at the same
+       corner, measured by its own block runs, with linear interpolation between levels.
+     - The ``model`` bench, which prints the table it used (``ped_mv``), and the model's tests
+       in ``tests/unit/model.test``.
    * - S3
      - Drawing slices 7 to 10 leaves no ordinary PMOS slice in the drawn core when slice 7 needs
        the complementary fallback, and cmp_decide would measure slice 7 at 0.3375 and 0.525 V.
@@ -130,10 +131,11 @@ found. Each row names the bench or the recorded run that covers it.
      - A preamplifier gain of 3 at the first cut's output time constant needs twice the tail
        current, which puts the total power near the 2.4 mW limit.
      - high
-     - Gain comes from 21 to 22 kohm loads at the same current (gain 4 to 5), with an output
-       time constant near 0.3 ns that is the same for both groups. The latch pair sees less gate
-       drive. Longer latch devices at constant area gave no lower offset and were not kept, and
-       the latch pairs were halved to hold the kick (``doc/notes/cmp-preamp.md``).
+     - Gain comes from the loads at the same current. The latch pair sees less gate drive.
+       Longer latch devices at constant area gave no lower offset and were not kept, and the
+       latch pairs were halved to hold the kick (``doc/notes/cmp-preamp.md``). The loads were
+       21 to 22 kohm until every slice carried the drawn wiring (E1), and are now about 15 kohm
+       (E2).
      - ``offset_p``, ``offset_n`` and ``power`` in CI. The drawn slices are slower than the
        schematic, and ``comparator_decision`` is open at ss_hot and ss_cold.
    * - D3
@@ -173,3 +175,34 @@ found. Each row names the bench or the recorded run that covers it.
        them, and ``core`` holds ``ladder_mid``.
      - LVS of the drawn core (``signoff/core.toml``), and ``core_settle`` and ``core_decisions``
        on the core alone.
+
+Verification of the model and the drawn wiring
+-----------------------------------------------
+
+The model's agreement run and the slice benches found E1 and E2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The eleven slices outside the drawn core had no wiring, so their preamplifiers lagged vh
+       about a third as much as the drawn slices 6 to 9. On the 128-sample tone at tt the codes 6
+       to 10 were sampled at another instant, and the transistors gave 21.96 dB.
+     - high
+     - ``scripts/wired_slice.tcl`` writes ``cmp_p_wired`` and ``cmp_n_wired`` with each inner
+       net's wiring from the drawn core's extraction as a load to vss, and every slice outside
+       the core uses them (``doc/notes/cmp-schematic-slice-wiring.md``).
+     - ``agree`` at tt, and ``cmp_follow`` by hand.
+   * - E2
+     - With the drawn wiring on every slice, the 22 kohm preamplifier outputs had not recovered
+       from a 469 mV step by the comparator clock at ss, and ``startup`` read code 2 for
+       mid-code 1 at ss_hot and ss_cold.
+     - high
+     - Loads of about 15 kohm (``doc/notes/cmp-preamp-recovery.md``).
+     - ``startup`` at every corner, and the memory that ``cmp_decide`` prints.

@@ -2,8 +2,9 @@ MODEL_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 MODEL_RUNDIR  := build/model
 MODEL_JOBS    ?= 2
 SPECTRUM_PNG  ?= build/model/spectrum.png
+LINEARITY_PNG ?= build/model/linearity.png
 
-.PHONY: linearity spectrum
+.PHONY: linearity spectrum linearity-plot
 
 # LINEARITY AT THE CORNERS
 # Outside CI: the model bench at every corner with two mismatch samples, then DNL and INL of the
@@ -25,3 +26,10 @@ spectrum:
 	@test -n "$(PARAMS)" || { echo "spectrum needs PARAMS=FILE, a parameter file of the model"; exit 1; }
 	@mkdir -p $(dir $(SPECTRUM_PNG))
 	tclsh scripts/spectrum.tcl $(PARAMS) $(SPECTRUM_PNG)
+
+# DNL AND INL PLOT FOR THE DATASHEET
+# make linearity-plot PARAMS=FILE [LINEARITY_PNG=PATH], with gnuplot
+linearity-plot:
+	@test -n "$(PARAMS)" || { echo "linearity-plot needs PARAMS=FILE, a parameter file of the model"; exit 1; }
+	@mkdir -p $(dir $(LINEARITY_PNG))
+	tclsh scripts/plot_linearity.tcl $(PARAMS) $(LINEARITY_PNG)

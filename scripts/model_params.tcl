@@ -714,7 +714,9 @@ proc params::decide_figures {folder common vdd vrefn vrefp start clocks gap} {
         lappend schedule [list $vh [lindex $start 0] [lindex $start 1]]
     }
     set count [llength $schedule]
-    set stop [expr {($count - 1) * $period + 3.6e-9}]
+    # The last period's reading needs its clock plus the latch's reading delay, which runs past
+    # 3.6 ns at ss_hot with a slow draw, so the run goes on as long as the flip run's.
+    set stop [expr {($count - 1) * $period + 5.5e-9}]
     set pwls [schedule_pwls $schedule $centre $segments $conductance [expr {$clocks - $gap}] $ramp_slope]
     set map [concat $common $pwls [list @analysis@ [decide_analysis $stop decide_history.txt]]]
     run_deck $folder decide_history [string map [list @sep@ [dict get $common @sep@]] [deck decide.sp $map]]

@@ -31,6 +31,8 @@ eleven slices, the ladder and the clock generator from their schematics.
 
 ## Results
 
+The datasheet (`doc/datasheet.md`) holds the figures of the `signoff run --only spec` of revision db398c4, after the slices outside the core gained the drawn wiring and the preamplifier loads became 15 kohm. The table below is from the earlier clean-clone run of revision 7e058dd except for the model rows, which come from the db398c4 run, and it is kept for comparison.
+
 The figures below come from the whole `signoff run` of both configurations that `.ci/run` made on a
 clean clone of revision 7e058dd (its figures were read from its bench runs). "Extracted" means the drawn core's extracted
 layout with the rest from schematics, "schematic" means no layout at all. Every row that is not met
@@ -49,7 +51,8 @@ is listed in `signoff/pending`.
 | ramp_codes_400 (stretch) | 16 codes | 16 | | | | | extracted | `ramp400` |
 | core_settle (core alone) | ≤ 18.75 mV | 9.32 | 11.87 | 11.44 | 9.72 | 9.70 | extracted | `core_settle` |
 | core_decisions (core alone) | 0 wrong | 1 | 3 | 2 | 1 | 1 | extracted | `core_decisions` |
-| model_sndr, model_agreement | ≥ 22.5 dB, ≤ 1.5 dB | not built | | | | | | |
+| model_sndr (seeds 1, 2) | ≥ 22.5 dB | 24.73, 24.81 | 23.48, 23.94 | 23.87, 24.31 | 25.16, 25.49 | 24.65, 24.81 | model | `model` |
+| model_agreement | ≤ 1.5 dB | 0.84 (transistors 24.88 dB) | | | | | model and extracted | `agree` |
 
 The drawn core's area is 64993 um² (`core.area_um2`, from signoff's LVS of the layout). It passes
 the kit's KLayout DRC with no error and matches its schematic in LVS. The layout fault (slice 7's
@@ -117,7 +120,7 @@ prints the drawn slices' wiring capacitance, and `make figure` redraws the layou
 
 ## Sign-off
 
-The project needs the `signoff` command, the machine's tested sign-off tool. `make test` runs
+The model's plots (`make spectrum`, `make linearity-plot`) need gnuplot, which `.ci/run` does not install, because they are not part of CI. The project needs the `signoff` command, the machine's tested sign-off tool. `make test` runs
 `signoff run signoff/core.toml` (the drawn core, kind analog: DRC, LVS, extraction and the core's
 own rows) and `signoff run signoff/dauflash.toml`, which judges every row of the specification's
 locked limits (`signoff/dauflash.limits.toml`, an unchanged copy) at every corner, with the core
