@@ -17,7 +17,11 @@ rinput input_src vin 50
 xadc vin vrefp vrefn clk enc_clk t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdd 0 dauflash_analog
 xencoder enc_clk rst_n t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 d0 d1 d2 d3 vdd 0 encoder_cells
 
-.tran 10p {(warmup+periods)*period}
+* Power is an average over whole periods, so a 50 ps largest step and a relative tolerance of 1e-3
+* are enough: at tt they moved the figure from 2.2251 mW to 2.2270 mW (0.09 %) and cut the run
+* from 677 s to 384 s (signoff sim power --corner tt, revision b1daee5, against its clean-clone run).
+.option reltol=1e-3
+.tran 50p {(warmup+periods)*period}
 
 .control
 save v(vdd) v(vrefp) v(vrefn) i(vsupply) i(vrefp_src) i(vrefn_src)

@@ -30,8 +30,8 @@ set cap_gap 240
 # pair ABBA between dummies and the loads ABBA.
 set plan(cmp_p) {
     {res  vss {RB.* | RL1.0 RL2.0 RL2.1 RL1.1}}
-    {nmos vss {MBN2 MBN1 MIN_oa | MR3 MR1 M5 M6 MR2 MR4 | MIN_ob MQN1 MQN2}}
-    {pmos vdd {MBP2 MBP1 MIP_oa | M3 M1 MT M2 M4 | MIP_ob MQP1 MQP2}}
+    {nmos vss {MKN2 MQN MIN_oa | MR3 MR1 M5 M6 MR2 MR4 | MIN_ob MBN MKN1}}
+    {pmos vdd {MKP2 MBP MIP_oa | M3 M1 MT M2 M4 | MIP_ob MQP MKP1}}
     {pmos vdd {MB | DUMMY MP1.0 MP2.0 MP2.1 MP1.1 DUMMY | MP0}}
 }
 set plan(cmp_n) {
@@ -392,7 +392,7 @@ set quiet_nets(ladder_mid) {}
 # In a slice the two nets of a pair lie side by side, so what they couple to is shared, and
 # pairs keep an empty slot between them. Neighbouring tracks of unlike nets such as ob and ob_b
 # put one-sided Miller charge on a latch node, which decided the extracted NMOS slices.
-set pairs(cmp_p) {{oa ob} {da db} {pn pp} {oa_b ob_b} {q qb} {qx qbx}}
+set pairs(cmp_p) {{oa ob} {da db} {pn pp} {oa_b ob_b} {q qb}}
 set pairs(cmp_n) {{oa ob} {da db} {nn np} {oa_b ob_b} {q qb} {qx qbx}}
 
 proc by_shield {a b} {
@@ -502,6 +502,14 @@ proc local_risers {nets nets_halves track_y row_geometry row_base} {
         dict set result $net $found
     }
     return $result
+}
+
+# A track whose pins and riser share one x would be a 0.09 um2 square, below metal3's 0.144 um2
+# minimum area, so it is drawn at least 0.5 um long.
+proc min_track {x1 x2} {
+    if {$x2 - $x1 >= 40} { return [list $x1 $x2] }
+    set mid [expr {($x1 + $x2) / 2}]
+    return [list [expr {$mid - 20}] [expr {$mid + 20}]]
 }
 
 proc riser_clear {taken x y1 y2} {
@@ -748,6 +756,7 @@ proc build_cell {cell} {
             set x [dict get $local_x $net]
             set x1 [expr {min($x1, $x)}]
             set x2 [expr {max($x2, $x)}]
+            lassign [min_track $x1 $x2] x1 x2
             paint_box metal3 [expr {$x1 - 30}] [expr {$ty - 30}] [expr {$x2 + 30}] [expr {$ty + 30}]
             paint_box via3 [expr {$x - 20}] [expr {$ty - 20}] [expr {$x + 20}] [expr {$ty + 20}]
             dict lappend local_span $net $ty
@@ -757,6 +766,7 @@ proc build_cell {cell} {
             paint_box via3 [expr {$x2 - 20}] [expr {$ty - 20}] [expr {$x2 + 20}] [expr {$ty + 20}]
             dict lappend riser_span $net $ty
         } else {
+            lassign [min_track $x1 $x2] x1 x2
             paint_box metal3 [expr {$x1 - 30}] [expr {$ty - 30}] [expr {$x2 + 30}] [expr {$ty + 30}]
         }
     }

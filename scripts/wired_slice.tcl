@@ -8,8 +8,8 @@
 # capacitance-only extraction (make core-parasitics: slice 6 for cmp_p, slice 8 for cmp_n).
 
 set loads(cmp_p) {
-    pn 15.8 pp 15.3 ptail 12.2 pbias 11.3 tail 5.9 da 6.1 db 6.2
-    oa 12.1 ob 12.3 oa_b 8.0 ob_b 8.5 q 24.1 qb 25.9 qx 3.7 qbx 3.7
+    pn 15.9 pp 15.2 ptail 12.2 pbias 11.0 tail 8.3 da 6.8 db 6.8
+    oa 13.4 ob 13.8 oa_b 6.2 ob_b 6.5 q 25.8 qb 26.7
 }
 set loads(cmp_n) {
     nn 14.7 np 13.1 ntail 11.0 nbias 7.5 tail 5.9 da 5.0 db 5.2

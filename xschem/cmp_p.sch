@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {PMOS-input static preamplifier into a PMOS-input StrongARM with a NAND SR latch behind matched inverters} -600 -1200 0 0 0.3 0.3 {}
+T {PMOS-input static preamplifier into a PMOS-input StrongARM with a push-pull SR latch behind matched inverters} -600 -1200 0 0 0.3 0.3 {}
 T {The latch evaluates while clkb is low. q is 1 when inp is above inn, and holds through reset} -600 -1170 0 0 0.3 0.3 {}
 T {The preamplifier's loads go to vss, so the latch's pair sees about 0.9 V of Vsg at every slice} -600 -1140 0 0 0.3 0.3 {}
 T {RB sets the current of the diode MB from vdd and MP0 mirrors it. The bias is passive, so there is no start-up state} -600 -1110 0 0 0.3 0.3 {}
@@ -49,41 +49,41 @@ T {Loads about 15 kohm, outputs near 0.19 V. 22 kohm gave more gain, but with th
 C {sg13g2_pr/rppd.sym} 400 -900 0 0 {name=RL2 w=1e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 -930 0 1 {name=l_RL2_p lab=pp}
 C {devices/lab_pin.sym} 400 -870 0 1 {name=l_RL2_m lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -700 0 0 {name=MT l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -700 0 0 {name=MT l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -730 0 1 {name=l_MT_s lab=vdd}
 C {devices/lab_pin.sym} 380 -700 0 1 {name=l_MT_g lab=clkb}
 C {devices/lab_pin.sym} 420 -670 0 1 {name=l_MT_d lab=tail}
 C {devices/lab_pin.sym} 420 -700 0 1 {name=l_MT_b lab=vdd}
-T {Latch tail switch} 460 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=M1 l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Latch tail switch: 8 um, so the wider pair and cross-coupled devices are not starved at ss_cold} 460 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=M1 l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -530 0 1 {name=l_M1_s lab=tail}
 C {devices/lab_pin.sym} 380 -500 0 1 {name=l_M1_g lab=pp}
 C {devices/lab_pin.sym} 420 -470 0 1 {name=l_M1_d lab=da}
 C {devices/lab_pin.sym} 420 -500 0 1 {name=l_M1_b lab=vdd}
-T {Latch pair: small, because its Cgs kicks the 22 kohm preamplifier outputs and, through the pair's Cgd, vh. The preamplifier's gain of 4 hides its mismatch} 460 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=M2 l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Latch pair: 4 um. A wider pair turns the preamplifier's small output difference into a larger current difference before the latch regenerates, but its Cgs slows the preamplifier outputs' recovery after a full-scale step: at 9 um the drawn core decided wrongly after a step from 0.3 V at ss (core_decisions)} 460 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=M2 l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -330 0 1 {name=l_M2_s lab=tail}
 C {devices/lab_pin.sym} 380 -300 0 1 {name=l_M2_g lab=pn}
 C {devices/lab_pin.sym} 420 -270 0 1 {name=l_M2_d lab=db}
 C {devices/lab_pin.sym} 420 -300 0 1 {name=l_M2_b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=M3 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=M3 l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -130 0 1 {name=l_M3_s lab=da}
 C {devices/lab_pin.sym} 380 -100 0 1 {name=l_M3_g lab=ob}
 C {devices/lab_pin.sym} 420 -70 0 1 {name=l_M3_d lab=oa}
 C {devices/lab_pin.sym} 420 -100 0 1 {name=l_M3_b lab=vdd}
-T {Cross-coupled PMOS of the latch: WL 0.4 um2, kept from the first cut. Its mismatch reaches the input divided by the preamplifier gain} 460 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=M4 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Cross-coupled PMOS of the latch: twice the first cut, with the NMOS pair, so the regeneration runs against the drawn wiring on oa and ob. Three times was no faster for its power} 460 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=M4 l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 70 0 1 {name=l_M4_s lab=db}
 C {devices/lab_pin.sym} 380 100 0 1 {name=l_M4_g lab=oa}
 C {devices/lab_pin.sym} 420 130 0 1 {name=l_M4_d lab=ob}
 C {devices/lab_pin.sym} 420 100 0 1 {name=l_M4_b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -900 0 0 {name=M5 l=0.3u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -900 0 0 {name=M5 l=0.3u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -930 0 1 {name=l_M5_d lab=oa}
 C {devices/lab_pin.sym} 780 -900 0 1 {name=l_M5_g lab=ob}
 C {devices/lab_pin.sym} 820 -870 0 1 {name=l_M5_s lab=vss}
 C {devices/lab_pin.sym} 820 -900 0 1 {name=l_M5_b lab=vss}
-T {Cross-coupled NMOS of the latch: WL 0.36 um2, kept from the first cut. Larger ones slowed ss_cold to 1.34 ns} 860 -860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -700 0 0 {name=M6 l=0.3u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Cross-coupled NMOS of the latch: twice the first cut. L = 0.3 um for its lower threshold, since |Vtp| + Vtn nearly fill the 1.08 V supply at ss_cold} 860 -860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -700 0 0 {name=M6 l=0.3u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -730 0 1 {name=l_M6_d lab=ob}
 C {devices/lab_pin.sym} 780 -700 0 1 {name=l_M6_g lab=oa}
 C {devices/lab_pin.sym} 820 -670 0 1 {name=l_M6_s lab=vss}
@@ -99,48 +99,6 @@ C {devices/lab_pin.sym} 820 -330 0 1 {name=l_MR2_d lab=ob}
 C {devices/lab_pin.sym} 780 -300 0 1 {name=l_MR2_g lab=clkb}
 C {devices/lab_pin.sym} 820 -270 0 1 {name=l_MR2_s lab=vss}
 C {devices/lab_pin.sym} 820 -300 0 1 {name=l_MR2_b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=MQP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 -130 0 1 {name=l_MQP1_s lab=vdd}
-C {devices/lab_pin.sym} 780 -100 0 1 {name=l_MQP1_g lab=ob_b}
-C {devices/lab_pin.sym} 820 -70 0 1 {name=l_MQP1_d lab=q}
-C {devices/lab_pin.sym} 820 -100 0 1 {name=l_MQP1_b lab=vdd}
-T {NAND SR latch, q = NAND(ob_b, qb). Twice the first cut's widths, because q and qb drive the drawn core's output wires} 860 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 100 0 0 {name=MQP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 70 0 1 {name=l_MQP2_s lab=vdd}
-C {devices/lab_pin.sym} 780 100 0 1 {name=l_MQP2_g lab=qb}
-C {devices/lab_pin.sym} 820 130 0 1 {name=l_MQP2_d lab=q}
-C {devices/lab_pin.sym} 820 100 0 1 {name=l_MQP2_b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -900 0 0 {name=MQN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -930 0 1 {name=l_MQN1_d lab=qx}
-C {devices/lab_pin.sym} 1180 -900 0 1 {name=l_MQN1_g lab=ob_b}
-C {devices/lab_pin.sym} 1220 -870 0 1 {name=l_MQN1_s lab=vss}
-C {devices/lab_pin.sym} 1220 -900 0 1 {name=l_MQN1_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -700 0 0 {name=MQN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -730 0 1 {name=l_MQN2_d lab=q}
-C {devices/lab_pin.sym} 1180 -700 0 1 {name=l_MQN2_g lab=qb}
-C {devices/lab_pin.sym} 1220 -670 0 1 {name=l_MQN2_s lab=qx}
-C {devices/lab_pin.sym} 1220 -700 0 1 {name=l_MQN2_b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -500 0 0 {name=MBP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -530 0 1 {name=l_MBP1_s lab=vdd}
-C {devices/lab_pin.sym} 1180 -500 0 1 {name=l_MBP1_g lab=oa_b}
-C {devices/lab_pin.sym} 1220 -470 0 1 {name=l_MBP1_d lab=qb}
-C {devices/lab_pin.sym} 1220 -500 0 1 {name=l_MBP1_b lab=vdd}
-T {qb = NOR(ob, q)} 1260 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MBP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -330 0 1 {name=l_MBP2_s lab=vdd}
-C {devices/lab_pin.sym} 1180 -300 0 1 {name=l_MBP2_g lab=q}
-C {devices/lab_pin.sym} 1220 -270 0 1 {name=l_MBP2_d lab=qb}
-C {devices/lab_pin.sym} 1220 -300 0 1 {name=l_MBP2_b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=MBN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -130 0 1 {name=l_MBN1_d lab=qbx}
-C {devices/lab_pin.sym} 1180 -100 0 1 {name=l_MBN1_g lab=oa_b}
-C {devices/lab_pin.sym} 1220 -70 0 1 {name=l_MBN1_s lab=vss}
-C {devices/lab_pin.sym} 1220 -100 0 1 {name=l_MBN1_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=MBN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 70 0 1 {name=l_MBN2_d lab=qb}
-C {devices/lab_pin.sym} 1180 100 0 1 {name=l_MBN2_g lab=q}
-C {devices/lab_pin.sym} 1220 130 0 1 {name=l_MBN2_s lab=qbx}
-C {devices/lab_pin.sym} 1220 100 0 1 {name=l_MBN2_b lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -460 0 0 {name=MIP_oa l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -340 0 0 {name=MIN_oa l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -490 0 1 {name=l_MIP_oa_s lab=vdd}
@@ -161,7 +119,7 @@ C {devices/lab_pin.sym} 1920 -340 0 1 {name=l_MIN_ob_b lab=vss}
 C {devices/lab_pin.sym} 1920 -310 0 1 {name=l_MIN_ob_s lab=vss}
 C {devices/lab_pin.sym} 1880 -460 0 0 {name=l_MIP_ob_g lab=ob}
 C {devices/lab_pin.sym} 1880 -340 0 0 {name=l_MIN_ob_g lab=ob}
-T {Matched inverters on oa and ob: both start each decision in the same state, so the latch load does not depend on q. Sized to drive the wider SR latch} 1600 -560 0 0 0.2 0.2 {}
+T {Matched inverters on oa and ob: both start each decision in the same state, so the latch load does not depend on q. Sized to drive the SR latch} 1600 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -400 0 0 {name=MR3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2320 -430 0 1 {name=l_MR3_d lab=da}
 C {devices/lab_pin.sym} 2320 -400 0 1 {name=l_MR3_b lab=vss}
@@ -173,3 +131,46 @@ C {devices/lab_pin.sym} 2620 -400 0 1 {name=l_MR4_b lab=vss}
 C {devices/lab_pin.sym} 2620 -370 0 1 {name=l_MR4_s lab=vss}
 C {devices/lab_pin.sym} 2580 -400 0 0 {name=l_MR4_g lab=clkb}
 T {Reset of da and db as well as oa and ob, so no decision leaves charge on the pair drains for the next one} 2300 -560 0 0 0.2 0.2 {}
+T {Push-pull SR latch: oa pulls q down directly and, through oa_b, qb up, so q and qb move together rather than one after the other as in a NAND latch. ob does the same the other way} 860 -60 0 0 0.2 0.2 {}
+T {Sized for the drawn core's 25 fF output wires. In reset oa and ob are low and both inverters high, so every driver is off and the keeper holds the state} 860 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=MQN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 70 0 1 {name=l_MQN_d lab=q}
+C {devices/lab_pin.sym} 780 100 0 1 {name=l_MQN_g lab=oa}
+C {devices/lab_pin.sym} 820 130 0 1 {name=l_MQN_s lab=vss}
+C {devices/lab_pin.sym} 820 100 0 1 {name=l_MQN_b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -900 0 0 {name=MQP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -930 0 1 {name=l_MQP_s lab=vdd}
+C {devices/lab_pin.sym} 1180 -900 0 1 {name=l_MQP_g lab=ob_b}
+C {devices/lab_pin.sym} 1220 -870 0 1 {name=l_MQP_d lab=q}
+C {devices/lab_pin.sym} 1220 -900 0 1 {name=l_MQP_b lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -700 0 0 {name=MBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -730 0 1 {name=l_MBP_s lab=vdd}
+C {devices/lab_pin.sym} 1180 -700 0 1 {name=l_MBP_g lab=oa_b}
+C {devices/lab_pin.sym} 1220 -670 0 1 {name=l_MBP_d lab=qb}
+C {devices/lab_pin.sym} 1220 -700 0 1 {name=l_MBP_b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -500 0 0 {name=MBN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -530 0 1 {name=l_MBN_d lab=qb}
+C {devices/lab_pin.sym} 1180 -500 0 1 {name=l_MBN_g lab=ob}
+C {devices/lab_pin.sym} 1220 -470 0 1 {name=l_MBN_s lab=vss}
+C {devices/lab_pin.sym} 1220 -500 0 1 {name=l_MBN_b lab=vss}
+T {Keeper: two minimum-width inverters at L = 0.5 um, weak against the drivers and strong enough to hold q and qb through reset} 1260 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MKP1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -330 0 1 {name=l_MKP1_s lab=vdd}
+C {devices/lab_pin.sym} 1180 -300 0 1 {name=l_MKP1_g lab=qb}
+C {devices/lab_pin.sym} 1220 -270 0 1 {name=l_MKP1_d lab=q}
+C {devices/lab_pin.sym} 1220 -300 0 1 {name=l_MKP1_b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=MKN1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -130 0 1 {name=l_MKN1_d lab=q}
+C {devices/lab_pin.sym} 1180 -100 0 1 {name=l_MKN1_g lab=qb}
+C {devices/lab_pin.sym} 1220 -70 0 1 {name=l_MKN1_s lab=vss}
+C {devices/lab_pin.sym} 1220 -100 0 1 {name=l_MKN1_b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=MKP2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 70 0 1 {name=l_MKP2_s lab=vdd}
+C {devices/lab_pin.sym} 1180 100 0 1 {name=l_MKP2_g lab=q}
+C {devices/lab_pin.sym} 1220 130 0 1 {name=l_MKP2_d lab=qb}
+C {devices/lab_pin.sym} 1220 100 0 1 {name=l_MKP2_b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MKN2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 270 0 1 {name=l_MKN2_d lab=qb}
+C {devices/lab_pin.sym} 1180 300 0 1 {name=l_MKN2_g lab=q}
+C {devices/lab_pin.sym} 1220 330 0 1 {name=l_MKN2_s lab=vss}
+C {devices/lab_pin.sym} 1220 300 0 1 {name=l_MKN2_b lab=vss}
