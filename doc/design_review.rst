@@ -136,8 +136,8 @@ found. Each row names the bench or the recorded run that covers it.
        latch pairs were halved to hold the kick (``doc/notes/cmp-preamp.md``). The loads were
        21 to 22 kohm until every slice carried the drawn wiring (E1), and are now about 15 kohm
        (E2).
-     - ``offset_p``, ``offset_n`` and ``power`` in CI. The drawn slices are slower than the
-       schematic, and ``comparator_decision`` is open at ss_hot and ss_cold.
+     - ``offset_p``, ``offset_n`` and ``power`` in CI. The drawn PMOS slices were slower than
+       the schematic, and ``comparator_decision`` was missed at ss until E3.
    * - D3
      - ``ped_kick`` drove trk, trk_b and both comparator clocks from coincident bench pulses, so
        the PMOS group's kick was never seen alone.
@@ -179,7 +179,7 @@ found. Each row names the bench or the recorded run that covers it.
 Verification of the model and the drawn wiring
 -----------------------------------------------
 
-The model's agreement run and the slice benches found E1 and E2.
+The model's agreement run and the slice benches found E1 and E2, and the decision benches on the drawn core found E3.
 
 .. list-table::
    :header-rows: 1
@@ -206,3 +206,14 @@ The model's agreement run and the slice benches found E1 and E2.
      - high
      - Loads of about 15 kohm (``doc/notes/cmp-preamp-recovery.md``).
      - ``startup`` at every corner, and the memory that ``cmp_decide`` prints.
+   * - E3
+     - On the drawn core the PMOS slices decided in 2.19 ns at ss_hot and 2.23 ns at ss_cold
+       against 1.5 ns, and ``core_decisions`` found 4 wrong decisions at ss. At ss_cold |Vtp| and
+       Vtn nearly fill the supply, so the latch regenerates slowly against its wiring, and the
+       NAND SR latch moved its two outputs one after the other.
+     - high
+     - A push-pull SR latch whose outputs move together, and wider latch devices: pair 4 um,
+       tail 8 um, cross-coupled devices twice as wide. A 9 um pair was faster but slowed the
+       preamplifier's recovery after a full-scale step, which ``core_decisions`` caught
+       (``doc/notes/cmp-pmos-decision-time.md``).
+     - ``cmp_decide`` and ``core_decisions`` at every corner, and ``power`` for the cost.

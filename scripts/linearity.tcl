@@ -128,7 +128,11 @@ proc linearity::document {path files} {
     puts $handle "offset and gain are not in them. INL is given at each transition, DNL for each inner code.\n"
     puts $handle "They were made by `make linearity`, which runs"
     puts $handle "`signoff sim signoff/dauflash.toml model --corner C --samples 2` at each corner and then"
-    puts $handle "`tclsh scripts/linearity.tcl --doc doc/linearity.md` on the parameter files that it wrote.\n"
+    puts $handle "`tclsh scripts/linearity.tcl --doc doc/linearity.md` on the parameter files that it wrote."
+    if {[catch {exec git -C [file dirname [info script]] rev-parse --short HEAD} revision]} {
+        set revision "unknown (no git)"
+    }
+    puts $handle "This file was written at revision $revision.\n"
     puts $handle "## Worst values\n"
     puts $handle "| Corner | Seed | Block runs | Worst DNL (LSB) | Worst INL (LSB) |"
     puts $handle "|---|---|---|---|---|"

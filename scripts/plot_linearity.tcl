@@ -30,7 +30,7 @@ proc plot_linearity::main {arguments} {
 
     set title [format "Model, corner %s, seed %s" [dict get $params corner] [dict get $params seed]]
     set script [join [list \
-        "set terminal pngcairo size 640,360 font ',9'" "set output '$png'" \
+        "set terminal pngcairo noenhanced size 640,360 font ',9'" "set output '$png'" \
         "set multiplot layout 2,1 title '$title'" "set grid" "unset key" \
         "set xrange \[0.5:15.5\]" "set yrange \[-0.5:0.5\]" "set style fill solid 0.6" "set boxwidth 0.6" \
         "set ylabel 'DNL (LSB)'" "plot '$data' using 1:2 with boxes" \

@@ -44,7 +44,7 @@ proc spectrum::plot {data png title} {
     }
     if {[auto_execok gnuplot] ne ""} {
         set script [join [list \
-            "set terminal pngcairo size 640,320 font ',9'" "set output '$png'" \
+            "set terminal pngcairo noenhanced size 640,320 font ',9'" "set output '$png'" \
             "set title '$title'" "set xlabel 'Frequency (MHz)'" "set ylabel 'Power (dBFS)'" \
             "set xrange \[0:125\]" "set yrange \[-80:0\]" "set grid" "unset key" \
             "plot '$data' using 1:(-100):(0):(\$2 + 100) with vectors nohead linewidth 1.5"] "\n"]

@@ -31,76 +31,83 @@ eleven slices, the ladder and the clock generator from their schematics.
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) holds the figures of the `signoff run --only spec` of revision db398c4, after the slices outside the core gained the drawn wiring and the preamplifier loads became 15 kohm. The table below is from the earlier clean-clone run of revision 7e058dd except for the model rows, which come from the db398c4 run, and it is kept for comparison.
+The figures below come from `signoff run signoff/dauflash.toml` of revision f3c60d4, which ended
+SIGNOFF PASS ("run A"), and `signoff run signoff/core.toml` of the same revision ("run B").
+"Extracted" means the drawn core's extracted layout (capacitance only) with the rest from
+schematics, the slices outside the core carrying the drawn slices' wiring as lumped loads;
+"schematic" means no layout at all; "model" means the real-number model with parameters from
+block runs on the extracted core at the same corner and seed. The datasheet (`doc/datasheet.md`)
+has the same figures with the ports, the timing and the area. Every figure that is not met is
+listed in `signoff/pending`.
 
-The figures below come from the whole `signoff run` of both configurations that `.ci/run` made on a
-clean clone of revision 7e058dd (its figures were read from its bench runs). "Extracted" means the drawn core's extracted
-layout with the rest from schematics, "schematic" means no layout at all. Every row that is not met
-is listed in `signoff/pending`.
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | View | Bench | Run |
+|---|---|---|---|---|---|---|---|---|---|
+| ramp_codes_tt, ramp_codes | 16 codes | 16 | 16 | 16 | 16 | 16 | extracted | `ramp` | A |
+| startup | ≤ 8 cycles | 2 | 2 | 2 | 2 | 2 | extracted | `startup` | A |
+| th_settle | ≤ 18.75 mV | 8.89 | 15.22 | 14.16 | 8.62 | 8.71 | extracted | `th_settle` | A |
+| pedestal_kickback | ≤ 9 mV | 2.66 | 4.22 | 4.35 | 1.28 | 1.44 | extracted | `ped_kick` | A |
+| comparator_decision | ≤ 1.5 ns | 0.86 | 1.42 | 1.30 | 0.53 | 0.71 | extracted | `cmp_decide` | A |
+| offset_sigma_pmos | ≤ 7.5 mV | 3.54 | | | | | schematic with wire loads, 30 samples | `offset_p` | A |
+| offset_sigma_nmos | ≤ 7.5 mV | 3.90 | | | | | schematic with wire loads, 30 samples | `offset_n` | A |
+| power | ≤ 2.4 mW | 2.30 | | | | | extracted | `power` | A |
+| model_sndr (seeds 1, 2) | ≥ 22.5 dB | 24.95, 24.88 | 23.89, 24.08 | 23.90, 24.07 | 25.10, 25.19 | 25.01, 24.95 | model | `model` | A |
+| model_agreement | ≤ 1.5 dB | 0.46 (transistors 24.37 dB, model 24.83 dB) | | | | | model and extracted | `agree` | A |
+| encoder_bench, encoder_reset | 0 | 0, 0 | | | | | RTL | `encoder_tb`, `encoder_reset` | A |
+| encoder setup and hold slack | ≥ 0 ns | 0.10, 0.31 | | | | | routed | `encoder_flow` | A |
+| encoder_route_violations | 0 | 0 | | | | | routed | `encoder_flow` | A |
+| ramp_codes_400 (stretch) | 16 codes | 16 | | | | | extracted | `ramp400` | A |
+| model_sndr_24 (stretch) | ≥ 24 dB | 24.95, 24.88 | 23.89 (missed), 24.08 | 23.90 (missed), 24.07 | 25.10, 25.19 | 25.01, 24.95 | model | `model` | A |
+| core_settle (core alone) | ≤ 18.75 mV | 9.14 | 11.66 | 11.25 | 9.56 | 9.49 | extracted | `core_settle` | B |
+| core_decisions (core alone) | 0 wrong | 0 | 0 | 0 | 0 | 0 | extracted | `core_decisions` | B |
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | View | Bench |
-|---|---|---|---|---|---|---|---|---|
-| ramp_codes_tt, ramp_codes | 16 codes | 16 | 16 | 16 | 16 | 16 | extracted | `ramp` |
-| startup | ≤ 8 cycles | 2 | 2 | 2 | 2 | 2 | extracted | `startup` |
-| th_settle | ≤ 18.75 mV | 9.03 | 15.78 | 14.68 | 8.76 | 8.89 | extracted | `th_settle` |
-| pedestal_kickback | ≤ 9 mV | 2.26 | 3.94 | 4.24 | 4.10 | 4.12 | extracted | `ped_kick` |
-| comparator_decision | ≤ 1.5 ns | 1.38 | 2.27 (missed) | 2.25 (missed) | 0.87 | 1.02 | extracted | `cmp_decide` |
-| offset_sigma_pmos | ≤ 7.5 mV | 3.40 | | | | | schematic, 30 samples | `offset_p` |
-| offset_sigma_nmos | ≤ 7.5 mV | 3.55 | | | | | schematic, 30 samples | `offset_n` |
-| power | ≤ 2.4 mW | see below | | | | | extracted | `power` |
-| ramp_codes_400 (stretch) | 16 codes | 16 | | | | | extracted | `ramp400` |
-| core_settle (core alone) | ≤ 18.75 mV | 9.32 | 11.87 | 11.44 | 9.72 | 9.70 | extracted | `core_settle` |
-| core_decisions (core alone) | 0 wrong | 1 | 3 | 2 | 1 | 1 | extracted | `core_decisions` |
-| model_sndr (seeds 1, 2) | ≥ 22.5 dB | 24.73, 24.81 | 23.48, 23.94 | 23.87, 24.31 | 25.16, 25.49 | 24.65, 24.81 | model | `model` |
-| model_agreement | ≤ 1.5 dB | 0.84 (transistors 24.88 dB) | | | | | model and extracted | `agree` |
+The drawn core's area is 57900 um² (`core.area_um2`, run B). It passes the kit's KLayout DRC with
+no error and matches its schematic in LVS. All four planted faults were caught in runs A and B:
+the layout fault (slice 7's input on the tap 6 bus) by LVS, the weak boost charging device and
+the narrow hold switch in `th` by `th_settle`, and the broken bubble correction by `encoder_tb`.
 
-The drawn core's area is 64993 um² (`core.area_um2`, from signoff's LVS of the layout). It passes
-the kit's KLayout DRC with no error and matches its schematic in LVS. The layout fault (slice 7's
-input on the tap 6 bus) was caught by LVS in that run. The circuit fault (a weak boost charging
-device in `th`) was not, because its build remade the netlists but not the drawn core, so that run
-ended SIGNOFF FAIL on `faults` for `dauflash.toml` and SIGNOFF OPEN for `core.toml`. The fault's
-build now redraws the core, and `th_settle` on the faulted copy gives 204 mV at ss_hot against
-the 18.75 mV limit (`signoff sim` at ss_hot by hand, extracted), but no whole run has checked it yet.
-
-Extra figures of the same run:
+Extra figures of run A:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| Pedestal alone, worst over inputs (mV) | 2.06 | 3.74 | 3.79 | 0.46 | 0.53 | `ped_kick` |
-| Kick, worst over inputs (mV) | 2.15 | 1.76 | 0.89 | 2.76 | 3.21 | `ped_kick` |
+| Pedestal alone, worst over inputs (mV) | 2.10 | 3.79 | 3.83 | 0.40 | 0.53 | `ped_kick` |
+| Kick, worst over inputs (mV) | 0.58 | 0.60 | 0.59 | 0.73 | 0.71 | `ped_kick` |
 | Voltage across Cb at the hold edge (V) | 1.084 | 0.964 | 0.958 | 1.186 | 1.185 | `th_settle` |
 | Largest abs(Vgs), abs(Vgd), abs(Vds) in th (V) | 1.50 | 1.45 | 1.50 | 1.54 | 1.48 | `th_settle` |
-| Slice memory, worst case (mV) | 1.33 | 2.07 | 2.13 | 0.91 | 1.03 | `cmp_decide` |
+| Slice memory, worst slice (mV) | 0.50 | 1.07 | 1.08 | 0.20 | 0.22 | `cmp_decide` |
+| Group skew delay_p - delay_n, seeds 1, 2 (ps) | -46, -41 | -48, -43 | -66, -60 | -47, -41 | -42, -37 | `model` (block runs) |
 
 Figures from other runs, named with each:
 
-- Power: 1.86 mW at tt (schematic, `power` on the slices of the second cut before the SR latch
-  was widened). The clean-clone run's own figure was not read back for this table.
-
-- Offset sigma over 30 samples at ss_cold and ff_hot (schematic, `make offsets-corners`): 3.02 and
-  4.17 mV for `offset_p`, 3.37 and 3.87 mV for `offset_n` (`doc/offsets.md`).
-- Effective sampling delay of the two groups (`cmp_skew`, which has no row): within 2 ps of each
-  other at every corner on the schematic, and 36 ps apart at tt and 102 ps at ss_cold on the
-  extracted core with the comparator clock's slow stages at 0.5 um (`signoff sim` at each corner,
-  before the last clock change). `signoff run` does not run a bench without a row.
-- The crossings of the ranges (extracted): `doc/crossings.md`.
+- DNL and INL from the model at every corner and both seeds (`make linearity`, revision
+  f3c60d4): worst DNL -0.269 LSB and worst INL 0.229 LSB, both at ff_hot (`doc/linearity.md`).
+- Offset sigma over 30 samples at ss_cold and ff_hot (schematic, `make offsets-corners`, before
+  the PMOS latch of E3): `doc/offsets.md`.
+- The crossings of the ranges (extracted): `doc/crossings.md`, with cmp_decide, ped_kick and
+  offset_p rerun on the new PMOS slices.
 
 ## Run time
 
-The table gives each bench's runs in the clean-clone run of revision 7e058dd, timed from each run's start to its log's last write while up to eight ran together on eight cores, so each time bounds that run's CPU time from above. The runs of `dauflash.toml` add up to about 217 CPU-minutes, above the 180 we aim at, and the whole `.ci/run` took 40 minutes of wall time and 240 CPU-minutes of user time, above the aims of 30 minutes and 180 CPU-minutes. The drawn core's extraction is what made `ramp` and `cmp_decide` longer.
+The table gives each bench's runs in run A, timed from each run's start to its log's last write
+while up to seven ran together on eight cores, so each time bounds that run's CPU time from above.
+Run A took 38 minutes of wall time and 170 CPU-minutes of user time with seven jobs; run B took
+1 minute and 5 CPU-minutes. The whole `.ci/run` also builds every view and runs the project's own
+tests (about 1 CPU-minute); its wall time is the last line that it prints.
 
 | Bench | Runs | Longest run (s) | Sum of runs (s) |
 |---|---|---|---|
-| `ramp` | 5 corners | 1170 | 4853 |
-| `ramp400` | tt | 804 | 804 |
-| `startup` | 5 corners | 230 | 1061 |
-| `th_settle` | 5 corners | 52 | 225 |
-| `ped_kick` | 5 corners | 369 | 1666 |
-| `cmp_decide` | 5 corners | 857 (over the 10-minute rule) | 3883 |
-| `offset_p` | 30 samples at tt | 12 | 224 |
-| `offset_n` | 30 samples at tt | 14 | 269 |
-| `signoff/core.toml` | DRC, LVS, PEX, two rows at 5 corners, one fault | | 314 (one earlier run) |
-
+| `ramp` | 5 corners | 488 | 2075 |
+| `ramp400` | tt | 353 | 353 |
+| `startup` | 5 corners | 101 | 445 |
+| `power` | tt | 300 | 300 |
+| `th_settle` | 5 corners | 28 | 129 |
+| `ped_kick` | 5 corners | 280 | 1304 |
+| `cmp_decide` | 5 corners | 461 | 2083 |
+| `offset_p` | 30 samples at tt | 10 | 221 |
+| `offset_n` | 30 samples at tt | 12 | 258 |
+| `model` | 5 corners, 2 seeds | 192 | 1693 |
+| `agree` | tt | 1056 | 1056 |
+| `encoder_flow` | one flow | 76 | 76 |
+| faults | 3 faults in run A | | 83 |
 
 ## Commands
 

@@ -28,8 +28,8 @@ takes it. The encoder's constraints are in `flow/encoder/encoder.sdc`.
 
 ## Figures
 
-"Run A" is `signoff run signoff/dauflash.toml --only spec` of revision db398c4, and "run B" is
-`signoff run signoff/core.toml` of the same revision. "Extracted" means the drawn core from its
+"Run A" is `signoff run signoff/dauflash.toml` of revision f3c60d4 (SIGNOFF PASS), and "run B"
+is `signoff run signoff/core.toml` of the same revision. "Extracted" means the drawn core from its
 layout (capacitance only) with the other blocks from their schematics, the slices outside the core
 carrying the drawn slices' wiring as lumped loads. Model figures come from the real-number model
 with parameters from block runs on the extracted core at the same corner and seed.
@@ -38,32 +38,34 @@ with parameters from block runs on the extracted core at the same corner and see
 |---|---|---|---|---|---|---|---|---|
 | Codes on a full-scale ramp | 16 | 16 | 16 | 16 | 16 | 16 | extracted | A |
 | Start-up (cycles) | ≤ 8 | 2 | 2 | 2 | 2 | 2 | extracted | A |
-| T/H settling error (mV) | ≤ 18.75 | 8.71 | 15.00 | 13.96 | 8.50 | 8.56 | extracted | A |
-| Pedestal plus kickback (mV) | ≤ 9 | 2.31 | 3.87 | 4.13 | 2.61 | 2.71 | extracted | A |
-| Decision at 1 mV (ns) | ≤ 1.5 | 1.33 | 2.19 (missed) | 2.23 (missed) | 0.83 | 0.98 | extracted | A |
-| Offset sigma, PMOS / NMOS, 30 samples (mV) | ≤ 7.5 | 3.99 / 3.90 | | | | | schematic with wire loads | A |
-| Power (mW) | ≤ 2.4 | 2.23 | | | | | extracted | A |
-| SNDR at 123.05 MHz, -0.5 dBFS, seeds 1 and 2 (dB) | ≥ 22.5 | 24.73, 24.81 | 23.48, 23.94 | 23.87, 24.31 | 25.16, 25.49 | 24.65, 24.81 | model | A |
-| SNDR of the transistors on the same record (dB) | | 24.88 | | | | | extracted | A |
-| Model against transistors (dB) | ≤ 1.5 | 0.84 | | | | | model and extracted | A |
-| Core area (um²) | | 58375 | | | | | drawn | B |
+| T/H settling error (mV) | ≤ 18.75 | 8.89 | 15.22 | 14.16 | 8.62 | 8.71 | extracted | A |
+| Pedestal plus kickback (mV) | ≤ 9 | 2.66 | 4.22 | 4.35 | 1.28 | 1.44 | extracted | A |
+| Decision at 1 mV (ns) | ≤ 1.5 | 0.86 | 1.42 | 1.30 | 0.53 | 0.71 | extracted | A |
+| Slice memory, worst slice (mV) | | 0.50 | 1.07 | 1.08 | 0.20 | 0.22 | extracted | A |
+| Offset sigma, PMOS / NMOS, 30 samples (mV) | ≤ 7.5 | 3.54 / 3.90 | | | | | schematic with wire loads | A |
+| Power (mW) | ≤ 2.4 | 2.30 | | | | | extracted | A |
+| SNDR at 123.05 MHz, -0.5 dBFS, seeds 1 and 2 (dB) | ≥ 22.5 | 24.95, 24.88 | 23.89, 24.08 | 23.90, 24.07 | 25.10, 25.19 | 25.01, 24.95 | model | A |
+| SNDR of the transistors on the same record (dB) | | 24.37 | | | | | extracted | A |
+| Model against transistors (dB) | ≤ 1.5 | 0.46 | | | | | model and extracted | A |
+| Core area (um²) | | 57900 | | | | | drawn | B |
 
-The model run of ss_hot with seed 2 stopped in its block runs in run A (see
-`doc/notes/model-history-run-end.md`), and its 23.94 dB comes from `signoff sim
-signoff/dauflash.toml model --corner ss_hot` after the fix. The offset figures at tt come from the schematic slices with
+The stretch row model_sndr_24 (24 dB) is missed at ss_hot and ss_cold with seed 1 (23.89 and
+23.90 dB) in run A; the 22.5 dB row is met at every corner and seed. The offset figures at tt come from the schematic slices with
 the drawn wiring as loads, as `offset_p` and `offset_n` simulate them.
 
 ## Linearity
 
-DNL and INL from the model at each corner are not in this sheet yet, because `make linearity`
-stopped at ss_hot for the same reason. The plot below is the model at tt, seed 1, from the
-parameter file of run A (`make linearity-plot PARAMS=...`).
+DNL and INL from the model on a slow ramp, with the parameter files of `make linearity` at
+revision f3c60d4 (both seeds at every corner, block runs on the extracted core). The worst DNL is
+-0.269 LSB (ff_hot, seed 1, code 10) and the worst INL 0.229 LSB (ff_hot, seed 2, transition 2);
+every corner and seed is in `doc/linearity.md`. The plot below is the model at tt, seed 1, from
+the parameter file of run A (`make linearity-plot PARAMS=...`).
 
 ![DNL and INL, model, tt](linearity_tt.png)
 
 ## Spectrum
 
-The model's spectrum at its worst corner in run A (ss_hot, seed 1, 23.48 dB), from `make spectrum
+The model's spectrum at its worst corner in run A (ss_hot, seed 1, 23.89 dB), from `make spectrum
 PARAMS=...` on that run's parameter file.
 
 ![Spectrum, model, ss_hot](spectrum_ss_hot.png)
@@ -72,12 +74,12 @@ PARAMS=...` on that run's parameter file.
 
 | Part | Area (um²) | Source |
 |---|---|---|
-| Drawn core: track-and-hold, slices 6 to 9, taps 6 to 9 | 58375 | signoff LVS of the drawn core (run B) |
-| Eleven other slices | 70800 | estimate: 5 x 6472 and 6 x 6407 from the slices drawn alone by `layout/core.tcl` (LAYOUT_CELL), not part of the product layout |
+| Drawn core: track-and-hold, slices 6 to 9, taps 6 to 9 | 57900 | signoff LVS of the drawn core (run B) |
+| Eleven other slices | 69900 | estimate: 5 x 6288 and 6 x 6407 from the slices drawn alone by `layout/core.tcl` (LAYOUT_CELL), not part of the product layout |
 | Rest of the ladder | 4500 | estimate from its eleven 18 um tap capacitors and spacing |
 | Clock generator | 600 | estimate from its 42 devices |
 | Encoder | 18225 | the flow's die of 135 x 135 um |
-| Total | about 152500 | estimate |
+| Total | about 151100 | estimate |
 
 The core's layout:
 
