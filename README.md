@@ -90,8 +90,9 @@ Figures from other runs, named with each:
 The table gives each bench's runs in run A, timed from each run's start to its log's last write
 while up to seven ran together on eight cores, so each time bounds that run's CPU time from above.
 Run A took 38 minutes of wall time and 170 CPU-minutes of user time with seven jobs; run B took
-1 minute and 5 CPU-minutes. The whole `.ci/run` also builds every view and runs the project's own
-tests (about 1 CPU-minute); its wall time is the last line that it prints.
+1 minute and 5 CPU-minutes. The whole `.ci/run` on a clean clone of revision a0aefea (CI=true,
+empty HOME, eight cores) took 2608 s of wall time and 208 CPU-minutes of user time, over the aims
+of 30 minutes and 180 CPU-minutes (`signoff/pending`); it prints its wall time last.
 
 | Bench | Runs | Longest run (s) | Sum of runs (s) |
 |---|---|---|---|
