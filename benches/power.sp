@@ -18,8 +18,9 @@ xadc vin vrefp vrefn clk enc_clk t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 
 xencoder enc_clk rst_n t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 d0 d1 d2 d3 vdd 0 encoder_cells
 
 * Power is an average over whole periods, so a 50 ps largest step and a relative tolerance of 1e-3
-* are enough: at tt they moved the figure from 2.2251 mW to 2.2270 mW (0.09 %) and cut the run
-* from 677 s to 384 s (signoff sim power --corner tt, revision b1daee5, against its clean-clone run).
+* are enough: at tt they moved the figure from 2.2251 mW (signoff run of revision db398c4) to
+* 2.2270 mW (signoff sim power --corner tt on revision b1daee5 with this change, the same circuits),
+* and the run from 677 s (clean-clone run of revision 52de8c4) to 384 s.
 .option reltol=1e-3
 .tran 50p {(warmup+periods)*period}
 

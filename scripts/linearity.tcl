@@ -129,7 +129,7 @@ proc linearity::document {path files} {
     puts $handle "They were made by `make linearity`, which runs"
     puts $handle "`signoff sim signoff/dauflash.toml model --corner C --samples 2` at each corner and then"
     puts $handle "`tclsh scripts/linearity.tcl --doc doc/linearity.md` on the parameter files that it wrote."
-    if {[catch {exec git -C [file dirname [info script]] rev-parse --short HEAD} revision]} {
+    if {[catch {exec git -C [file dirname [info script]] describe --always --dirty} revision]} {
         set revision "unknown (no git)"
     }
     puts $handle "This file was written at revision $revision.\n"

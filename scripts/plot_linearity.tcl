@@ -13,7 +13,8 @@ proc plot_linearity::main {arguments} {
     }
     set png [file normalize $png]
     set params [model_run::read_params $params_path]
-    set outdir [file join [file dirname $png] linearity_run]
+    # The model's run folder goes under build/, so a plot written into doc/ leaves no run output there.
+    set outdir [file join $::root build model linearity_run]
     set result [linearity::measure $params_path $outdir]
 
     # DATA: CODE, DNL, INL

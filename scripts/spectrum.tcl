@@ -60,7 +60,8 @@ proc spectrum::main {arguments} {
     }
     lassign $arguments params_path png
     set params [model_run::read_params $params_path]
-    set outdir [file join [file dirname [file normalize $png]] spectrum_run]
+    # The model's run folder goes under build/, so a plot written into doc/ leaves no run output there.
+    set outdir [file join $::root build model spectrum_run]
     set result [model_run::tone $params_path $outdir]
     set data [file join $outdir spectrum.txt]
     set handle [open $data w]

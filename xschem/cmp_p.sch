@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 420 -130 0 1 {name=l_M3_s lab=da}
 C {devices/lab_pin.sym} 380 -100 0 1 {name=l_M3_g lab=ob}
 C {devices/lab_pin.sym} 420 -70 0 1 {name=l_M3_d lab=oa}
 C {devices/lab_pin.sym} 420 -100 0 1 {name=l_M3_b lab=vdd}
-T {Cross-coupled PMOS of the latch: twice the first cut, with the NMOS pair, so the regeneration runs against the drawn wiring on oa and ob. Three times was no faster for its power} 460 -60 0 0 0.2 0.2 {}
+T {Cross-coupled PMOS of the latch: twice the first cut, with the NMOS pair, so the regeneration runs against the drawn wiring on oa and ob. Three times was 0.1 ns faster at ss_cold but cost about 10 uW more in each slice} 460 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=M4 l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 70 0 1 {name=l_M4_s lab=db}
 C {devices/lab_pin.sym} 380 100 0 1 {name=l_M4_g lab=oa}
@@ -119,7 +119,7 @@ C {devices/lab_pin.sym} 1920 -340 0 1 {name=l_MIN_ob_b lab=vss}
 C {devices/lab_pin.sym} 1920 -310 0 1 {name=l_MIN_ob_s lab=vss}
 C {devices/lab_pin.sym} 1880 -460 0 0 {name=l_MIP_ob_g lab=ob}
 C {devices/lab_pin.sym} 1880 -340 0 0 {name=l_MIN_ob_g lab=ob}
-T {Matched inverters on oa and ob: both start each decision in the same state, so the latch load does not depend on q. Sized to drive the SR latch} 1600 -560 0 0 0.2 0.2 {}
+T {Matched inverters on oa and ob: both start each decision in the same state, so their load on the latch does not depend on q. MQN and MBN load oa and ob directly, with only their gate overlap to q and qb. Sized to drive the SR latch} 1600 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -400 0 0 {name=MR3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2320 -430 0 1 {name=l_MR3_d lab=da}
 C {devices/lab_pin.sym} 2320 -400 0 1 {name=l_MR3_b lab=vss}
