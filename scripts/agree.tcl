@@ -77,18 +77,27 @@ proc agree::main {arguments} {
     set dir $::env(SIGNOFF_DIR)
     set seed [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne "" ? $::env(SIGNOFF_SEED) : 0}]
 
+    # BLOCK RUNS
+    # The block runs go beside the transistor run in a second process. agree is the sign-off's last
+    # run to end, and this takes their few minutes off it.
+    set params [file join $dir model.params]
+    set blocks [open |[list tclsh $script $params 2>@1] r]
+
     # TRANSISTORS
-    set codes [transistor_codes $root $dir]
+    if {[catch {transistor_codes $root $dir} codes]} {
+        catch {close $blocks}
+        error $codes
+    }
     write_codes [file join $dir transistor_codes.txt] $codes
     set transistor [sinefit::record_sndr $codes $cycles]
     puts [format "sndr_transistor_db = %.3f" [dict get $transistor sndr_db]]
 
     # MODEL
-    set params [file join $dir model.params]
-    if {[catch {exec tclsh $script $params 2>@1} output]} {
-        error "the parameter script failed: $output"
+    set output [read $blocks]
+    if {[catch {close $blocks} message]} {
+        error "the parameter script failed: $output $message"
     }
-    puts $output
+    puts [string trimright $output]
     set model [model_run::tone $params [file join $dir model]]
     puts [format "sndr_model_db = %.3f" [dict get $model sndr_db]]
     puts [format "delta_db = %.3f" [expr {abs([dict get $model sndr_db] - [dict get $transistor sndr_db])}]]

@@ -5,7 +5,9 @@
 .include bench_sources.spice
 
 * Only codes are judged here, so a relative tolerance of 1e-3 is enough. It halves the run time.
-.option reltol=1e-3
+* Trapezoidal integration and a 20 ps largest step take a third fewer Newton iterations than
+* Gear at 10 ps, and gave the same codes (doc/notes/bench-whole-converter-run-time.md).
+.option reltol=1e-3 method=trap
 
 .param warmup=4
 .param samples=64
@@ -21,7 +23,7 @@ rinput input_src vin 50
 xadc vin vrefp vrefn clk enc_clk t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdd 0 dauflash_analog
 xencoder enc_clk rst_n t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 d0 d1 d2 d3 vdd 0 encoder_cosim
 
-.tran 10p {(warmup+samples+latency+1.75)*period}
+.tran 10p {(warmup+samples+latency+1.75)*period} 0 20p
 
 .control
 save v(d0) v(d1) v(d2) v(d3) v(vin)

@@ -1,0 +1,34 @@
+# Whole-converter benches: solver and integration method
+
+## Cause
+
+The clean-clone CI run of revision 2ad380a took 2384 s on eight cores and 181 CPU-minutes, over
+our 30 minutes and 180 CPU-minutes. `agree` ends the sign-off. Its row comes after those of every
+other converter bench, so it starts only once nearly all of them have run, and its own 128-sample
+transistor run took 1258 s in the clean-clone run of revision a0aefea.
+
+An 8-sample copy of the `ramp` deck at tt (extracted core, `rusage all`) showed where the time of
+a whole-converter run goes. It took 21234 Newton iterations for 6787 accepted time points, and of
+134 s of analysis 93 s went into loading the matrix (the PSP device models) and 30 s into
+factoring it with the sparse solver. The time points sit close to the 10 ps largest step, and
+Gear integration rejected 497 of them.
+
+## Fix
+
+- The configuration names the KLU solver for every bench. On the same deck it factors the matrix
+  in 4.2 s instead of 30 s, with the same time points and the same codes.
+- `ramp`, `ramp400` and `agree` integrate with the trapezoidal rule at a 20 ps largest step. On the
+  8-sample deck this took 14665 iterations instead of 21194 (KLU in both), with the same codes.
+  A 20 ps step with Gear took 18868 iterations, because Gear rejected 1262 time points there.
+- `agree` runs the model's block runs in a second process beside its transistor run, so they no
+  longer add to the sign-off's longest run.
+- `startup` keeps Gear integration, because it starts every node at 0 V with `uic`. `power` keeps
+  its own step and tolerance. `benches/model/noise.sp` names the sparse solver, because ngspice
+  runs no `.noise` under KLU.
+
+`ramp` on the full 64-sample record (`signoff sim signoff/dauflash.toml ramp`, extracted core, run
+side by side with the unchanged tree on the shared machine) gave the same code at every sample at
+ss_cold and ff_cold, in 227 and 267 CPU-seconds against 485 and 619 s.
+`agree` at tt (`signoff sim signoff/dauflash.toml agree --corner tt`, same machine, revision
+2ad380a with these changes) gave 24.367 dB on transistors and a delta of 0.461 dB, as in the
+sign-off run of revision f3c60d4, in 609 s of wall time and 737 CPU-seconds for both processes.
