@@ -37,12 +37,16 @@ Xclkgen clk trk trk_b cmpn cmpp enc_clk vdd vss clkgen
 
 * CLOCK LOADS
 * The wire loads of the converter, the track-and-hold's own inputs, and the clock pins of the
-* eleven slices outside the core, estimated from their gate areas (about 10 fF for a PMOS slice
-* and 17 fF for an NMOS slice).
+* eleven slices outside the core. Each pin cap gives clkgen the same delay to the sampling edge
+* (cmpp falling, cmpn rising) as the five cmp_p_wired or six cmp_n_wired at tt, about 11 fF a slice
+* of either kind. Gate areas overstate it, because the tail device has no channel over the first
+* part of the edge. The earlier estimate (50f and 100f) put cmpn about 11 ps late against cmpp at
+* tt and 18 ps at ss_cold, which these runs read as group skew. Over the corners both equivalent
+* caps move together, and the difference they leave stays within 1 ps.
 Xwire_cmpn cmpn vss cparasitic c=40f
 Xwire_cmpp cmpp vss cparasitic c=35f
-Xpins_cmpn cmpn vss cparasitic c=100f
-Xpins_cmpp cmpp vss cparasitic c=50f
+Xpins_cmpn cmpn vss cparasitic c=66f
+Xpins_cmpp cmpp vss cparasitic c=56f
 Xload_trk trk vss cparasitic c=15f
 Xload_trk_b trk_b vss cparasitic c=40f
 Xload_enc_clk enc_clk vss cparasitic c=20f

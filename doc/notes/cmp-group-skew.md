@@ -50,3 +50,80 @@ Reading at a quarter of the swing instead gave a skew 3.6 ps off, and the first 
 (at the tap) left the ramp searches unsettled after four runs at ff_cold and ff_hot. The
 searches now start 2 mV (held) and 20 mV (ramp) above the tap and take up to five runs, because
 ss_cold still needed a fifth.
+
+## After the faster PMOS latch
+
+With the PMOS slice of the note PMOS slices too slow at ss on the drawn core, the model's block
+runs gave delay_p - delay_n of -46 and -41 ps at tt and -66 and -60 ps at ss_cold (seeds 1 and 2,
+extracted core, signoff run of revision f3c60d4). Part of this came from the decide bench and the
+rest from the slices.
+
+### Clock pins in the decide bench
+
+`benches/model/decide.sp` stood in for the eleven slices outside the core with 50 fF on cmpp and
+100 fF on cmpn. The gate areas in `build/netlist/cmp_p.spice` and `cmp_n.spice` (tail and resets at
+L = 0.13 um, 9.2 um and 8 um wide) would now ask for about 18 fF and 17 fF a slice. We matched the
+caps against clkgen driving the real `cmp_p_wired` and `cmp_n_wired` instead, on the delay to the
+sampling edge (schematic, no mismatch, every corner). At tt five PMOS slices act as 56 fF and six
+NMOS slices as 66 fF. The old caps held cmpn 11 ps late against cmpp in the decide runs at tt, while
+the front-end run of the whole converter has the two clocks within 2 ps.
+
+With 56 fF and 66 fF and clkgen unchanged, `signoff sim signoff/dauflash.toml model --corner
+tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 2 -j 2` (extracted core) gives the skew below.
+
+| Corner | seed 1 (ps) | seed 2 (ps) |
+|---|---|---|
+| tt | -42.0 | -36.3 |
+| ss_hot | -42.6 | -38.5 |
+| ss_cold | -60.5 | -54.3 |
+| ff_cold | -43.8 | -37.6 |
+| ff_hot | -39.2 | -33.3 |
+
+The decide runs draw their own clkgen mismatch, apart from the front-end run's. Their cmpp - cmpn
+differs between the two seeds by 8 ps at tt and 13 ps at ss_cold, where the front-end run's differs
+by under 1 ps. This gives about half of the 4 to 6 ps between the seeds.
+
+### The PMOS group's own lag
+
+Each group's lag behind the held input moves with its own clock by only 0.38 ps per ps at tt,
+about 0.2 at ss and 0.45 at ff, because the preamplifier outputs have nearly settled when the latches
+start. At tt the PMOS lag is 169 ps and the NMOS lag 127 ps at the same sensitivity. Read as
+first-order settling, the PMOS preamplifier outputs settle with about 450 ps and the NMOS ones with
+about 340 ps. The PMOS outputs now carry the 4 um latch pair (1 um before), so we take the longer
+time constant as the cause rather than the faster latch. We have not measured the preamplifier time
+constants directly. A delay on cmpp must then be two to five times the skew it removes.
+
+### What we tried in clkgen
+
+Runs of the front-end, trip and decide decks of `scripts/model_params.tcl` with clkgen edited in
+the netlist (seed 1, extracted core, the caps above):
+
+- A 1 um pull-up in the cmpp pre-driver (a gate delay of 92 ps at tt) gave -8 ps at tt, -11 at
+  ss_hot, -25 at ss_cold, -12 at ff_cold and -10 at ff_hot. A gate delay grows as much at ss_hot as
+  at ss_cold, but by the first-order reading above ss_cold needs about 40 % more.
+- A weak pull-down on cmpp (MN_cmpp 1.6 um) slows the sampling edge and follows ss_cold: +2 ps at
+  tt, -6 at ss_cold, -5 at ff_cold and -4 at ff_hot. At ss_hot the trip search stopped, because
+  the PMOS latches had not resolved 1 ns after their clock.
+- MN_tg removed and MN_cmpp 2.3 um, in the full `model` run at all corners: +2.5 and +9.7 ps at
+  tt, +3.8 and +11.4 at ss_hot, -5.8 and +3.1 at ss_cold, -4.2 and +3.3 at ff_cold, and -3.8 at
+  ff_hot with seed 1. Seed 2 at ff_hot stopped in the decide run, where slice 7 decided a 1 mV test
+  the wrong way. Its trip point there lay 1.7 mV from the trip search's, against at most 1.3 mV
+  before. The trip search's cmpp carries nine PMOS slices and falls slower still, so the two
+  benches see different edges. MN_cmpp 2.5 um failed the same way.
+
+The last one moved cmpp later by 124 ps at tt, 207 to 213 ps at ss and 79 to 86 ps at ff, and
+enc_clk earlier by 11 to 28 ps (front-end runs). `encoder_clocks` then gives a latest comparator
+input delay in `flow/encoder/encoder.sdc` of 3.49 ns at ff_cold against 3.40 ns. If the worst
+setup path starts at t, that takes 0.09 ns of the encoder's 0.10 ns of slack (the flow was not
+rerun). On the weak pull-down, cmpp - cmpn in the decide runs differed by up to 33 ps between the
+seeds at ss. `cmp_decide` at ss_hot gave 1.29 and 1.30 ns on the PMOS slices and 1.41 ns worst
+(extracted), and the PMOS memory there fell to 0.58 to 0.75 mV. All the candidates drew 254 to
+263 uW from clkgen's supply at tt, against 259 uW (schematic clkgen driving fifteen wired slices).
+
+We kept clkgen as it was. No candidate met the budget at every corner and seed without stopping a
+model run, and the one that came closest costs most of the encoder's setup slack.
+
+### Still open
+
+A slice change at the PMOS preamplifier outputs (their load or the latch pair's gate load) would act
+at the cause. We have not tried one. The group skew stays in `signoff/pending`.
