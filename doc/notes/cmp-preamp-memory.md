@@ -129,7 +129,13 @@ we have not found whether it comes from the other slices' kick or from the equal
 
 - The core grew from 57,900 um² to 67,600 um² (`core.area_um2`). The bias resistors widen both
   slices from 57.3 um to 65.3 um, and the equaliser row makes `cmp_p` 12 um taller.
-- The equalisers' kick on vh could be cancelled by cross-coupled capacitance from pn to the tap
-  and from pp to vh, at some cost in the preamplifier's speed and vh's load. We did not try it.
+- Cross-coupled capacitance from pn to the tap and from pp to vh cancels the equalisers' kick
+  but doubles the latch's common-mode kick. With 4.5 fF ideal capacitors (the pair's gate-drain
+  overlap) added to the `ped_kick` netlist at ff_hot, the worst kick fell from 4.01 to 2.59 mV,
+  but at 0.3 V it rose from 1.11 to 2.59 mV, and pedestal plus kick went from 3.65 to 2.45 mV.
+  We did not draw it, because the slices have no place for small capacitors yet.
 - The NMOS slices have no equalisers. Adding them would slow slice 9 at ss_hot, which has the
   least margin against 1.5 ns.
+- Not run on this change: the whole `signoff run signoff/dauflash.toml` (`ramp`, `ramp400`,
+  `th_settle`, `cmp_follow`, `cmp_skew`, `agree`, `model`), `power` at corners other than tt,
+  and the offset benches at ss_cold, ss_hot and ff_cold.
