@@ -160,8 +160,8 @@ found. Each row names the bench or the recorded run that covers it.
      - medium
      - Trip points under both histories, each +-1 mV case from the trip point of its own
        history, the memory printed, SR latches started set.
-     - ``cmp_decide`` at every corner. The memory is under 0.15 mV on the schematic and 0.9 to
-       2.1 mV on the drawn core, above our 0.5 mV budget, and stays open.
+     - ``cmp_decide`` at every corner. The memory is under 0.15 mV on the schematic. On the drawn
+       core it was 0.9 to 2.1 mV, above our 0.5 mV budget, until E4.
    * - D6
      - ``cmp_decide`` reached the 30-minute bench limit on a clean clone.
      - high
@@ -179,7 +179,7 @@ found. Each row names the bench or the recorded run that covers it.
 Verification of the model and the drawn wiring
 -----------------------------------------------
 
-The model's agreement run and the slice benches found E1 and E2, and the decision benches on the drawn core found E3.
+The model's agreement run and the slice benches found E1 and E2, and the decision benches on the drawn core found E3 and E4.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +217,14 @@ The model's agreement run and the slice benches found E1 and E2, and the decisio
        preamplifier's recovery after a full-scale step, which ``core_decisions`` caught
        (``doc/notes/cmp-pmos-decision-time.md``).
      - ``cmp_decide`` and ``core_decisions`` at every corner, and ``power`` for the cost.
+   * - E4
+     - On the drawn core the PMOS slices' trip point leaned toward the previous decision by up to
+       1.08 mV at ss_cold, against our 0.5 mV budget. The outputs of the preamplifier crossed the
+       latch channels and picked up the latch's swing, and they lagged vh by about 5 % of the
+       step before each sample.
+     - medium
+     - The preamplifier row moved between the loads and the latch, its two outputs spaced apart,
+       and two equalisers that short pn to pp from the decision to reset. Narrower bias diodes
+       pay for the equalisers' power (``doc/notes/cmp-preamp-memory.md``).
+     - ``cmp_decide`` at every corner, ``ped_kick`` for the equalisers' kick on vh, and
+       ``power``.

@@ -26,16 +26,20 @@ set cap_gap 240
 # latch, its inverters and the SR latch, each row mirrored about the latch's tail, so the
 # latch nets share short channels and every inner net has its mirror image. The inverters
 # stand next to the latch and the SR latch outside them. The preamplifier
-# has its own row, below the NMOS latch row in cmp_n and above the PMOS one in cmp_p, with its
-# pair ABBA between dummies and the loads ABBA.
+# has its own row between the loads and the latch rows, with its pair ABBA between dummies and
+# the loads ABBA. Its outputs then never cross a latch channel, where they would pick up the
+# latch's swing and carry it into the next decision. The bias resistor's halves stand at both
+# ends of the loads, which keeps the loads under the pair on the slice's axis. In cmp_p the
+# equalisers on pn and pp have a row of their own next to the preamplifier.
 set plan(cmp_p) {
-    {res  vss {RB.* | RL1.0 RL2.0 RL2.1 RL1.1}}
-    {nmos vss {MKN2 MQN MIN_oa | MR3 MR1 M5 M6 MR2 MR4 | MIN_ob MBN MKN1}}
-    {pmos vdd {MKP2 MBP MIP_oa | M3 M1 MT M2 M4 | MIP_ob MQP MKP1}}
+    {res  vss {RB.0 | RL1.0 RL2.0 RL2.1 RL1.1 | RB.1}}
     {pmos vdd {MB | DUMMY MP1.0 MP2.0 MP2.1 MP1.1 DUMMY | MP0}}
+    {nmos vss {MEQ_oa | MEQ_ob}}
+    {pmos vdd {MKP2 MBP MIP_oa | M3 M1 MT M2 M4 | MIP_ob MQP MKP1}}
+    {nmos vss {MKN2 MQN MIN_oa | MR3 MR1 M5 M6 MR2 MR4 | MIN_ob MBN MKN1}}
 }
 set plan(cmp_n) {
-    {res  vss {RB.* | RL1.0 RL2.0 RL2.1 RL1.1}}
+    {res  vss {RB.0 | RL1.0 RL2.0 RL2.1 RL1.1 | RB.1}}
     {nmos vss {MB | DUMMY MN1.0 MN2.0 MN2.1 MN1.1 DUMMY | MN0}}
     {nmos vss {MBN2 MBN1 MIN_oa | M3 M1 MT M2 M4 | MIN_ob MQN1 MQN2}}
     {pmos vdd {MBP2 MBP1 MIP_oa | MR3 MR1 M5 M6 MR2 MR4 | MIP_ob MQP1 MQP2}}
@@ -395,6 +399,11 @@ set quiet_nets(ladder_mid) {}
 set pairs(cmp_p) {{oa ob} {da db} {pn pp} {oa_b ob_b} {q qb}}
 set pairs(cmp_n) {{oa ob} {da db} {nn np} {oa_b ob_b} {q qb} {qx qbx}}
 
+# The two preamplifier outputs keep an empty slot between their tracks, because their coupling
+# counts twice against the differential signal and slows the preamplifier's recovery.
+set spaced(cmp_p) {{pn pp}}
+set spaced(cmp_n) {{nn np}}
+
 proc by_shield {a b} {
     set difference [expr {[shield_rank $a] - [shield_rank $b]}]
     if {$difference != 0} { return $difference }
@@ -424,6 +433,14 @@ proc shield_rank {net} {
 }
 
 proc quiet {net} { return [expr {$net in $::quiet_nets($::current_cell)}] }
+
+proc spaced {a b} {
+    if {![info exists ::spaced($::current_cell)]} { return 0 }
+    foreach pair $::spaced($::current_cell) {
+        if {$a in $pair && $b in $pair && $a ne $b} { return 1 }
+    }
+    return 0
+}
 
 # LOCAL RISERS
 # In a slice a net that stays inside the cell meets on a metal4 riser near the middle of its own
@@ -649,7 +666,7 @@ proc build_cell {cell} {
             if {$side eq "a"} { set nets [lreverse $nets] }
             set last ""
             foreach net $nets {
-                if {$last ne "" && ([quiet $net] || [quiet $last] || [apart $net $last])} { set y [expr {$y + $pitch}] }
+                if {$last ne "" && ([quiet $net] || [quiet $last] || [apart $net $last] || [spaced $net $last])} { set y [expr {$y + $pitch}] }
                 dict set track_y "$c $side $net" [expr {$y + $wire / 2}]
                 set y [expr {$y + $pitch}]
                 set last $net

@@ -8,12 +8,12 @@
 # capacitance-only extraction (make core-parasitics: slice 6 for cmp_p, slice 8 for cmp_n).
 
 set loads(cmp_p) {
-    pn 15.9 pp 15.2 ptail 12.2 pbias 11.0 tail 8.3 da 6.8 db 6.8
-    oa 13.4 ob 13.8 oa_b 6.2 ob_b 6.5 q 25.8 qb 26.7
+    pn 14.0 pp 13.8 ptail 12.7 pbias 9.0 tail 8.5 da 6.2 db 6.5
+    oa 15.1 ob 15.5 oa_b 7.0 ob_b 7.3 q 28.5 qb 29.2
 }
 set loads(cmp_n) {
-    nn 14.7 np 13.1 ntail 11.0 nbias 7.5 tail 5.9 da 5.0 db 5.2
-    oa 11.6 ob 11.7 oa_b 7.5 ob_b 7.9 q 24.7 qb 26.6 qx 3.7 qbx 3.7
+    nn 12.1 np 10.8 ntail 11.5 nbias 9.1 tail 5.9 da 5.3 db 5.5
+    oa 11.7 ob 11.7 oa_b 8.4 ob_b 8.9 q 26.3 qb 28.2 qx 3.7 qbx 3.7
 }
 
 lassign $argv cell source target

@@ -15,22 +15,22 @@ C {devices/opin.sym} -600 -810 0 0 {name=p3 lab=q}
 C {devices/opin.sym} -600 -780 0 0 {name=p4 lab=qb}
 C {devices/iopin.sym} -600 -750 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -600 -720 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 -900 0 0 {name=RB w=0.5e-6 l=200e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -900 0 0 {name=RB w=0.5e-6 l=270e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -930 0 1 {name=l_RB_p lab=vdd}
 C {devices/lab_pin.sym} 0 -870 0 1 {name=l_RB_m lab=nbias}
-T {Bias resistor: rppd for its small temperature coefficient. About 7.5 uA at tt} 60 -860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -700 0 0 {name=MB l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Bias resistor: rppd for its small temperature coefficient. About 5.6 uA at tt} 60 -860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -700 0 0 {name=MB l=0.5u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -730 0 1 {name=l_MB_d lab=nbias}
 C {devices/lab_pin.sym} -20 -700 0 1 {name=l_MB_g lab=nbias}
 C {devices/lab_pin.sym} 20 -670 0 1 {name=l_MB_s lab=vss}
 C {devices/lab_pin.sym} 20 -700 0 1 {name=l_MB_b lab=vss}
-T {Bias diode} 60 -660 0 0 0.2 0.2 {}
+T {Bias diode: 0.75 um, so the bias branch draws 1.9 uA less than at 1 um. RB at 270 um keeps the tail current within 0.2 % of the 1 um diode's} 60 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -500 0 0 {name=MN0 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -530 0 1 {name=l_MN0_d lab=ntail}
 C {devices/lab_pin.sym} -20 -500 0 1 {name=l_MN0_g lab=nbias}
 C {devices/lab_pin.sym} 20 -470 0 1 {name=l_MN0_s lab=vss}
 C {devices/lab_pin.sym} 20 -500 0 1 {name=l_MN0_b lab=vss}
-T {Tail: four times the diode, about 29 uA at tt} 60 -460 0 0 0.2 0.2 {}
+T {Tail: 5.3 times the diode, about 32 uA at tt} 60 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MN1 l=0.4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l_MN1_d lab=nn}
 C {devices/lab_pin.sym} -20 -300 0 1 {name=l_MN1_g lab=inp}

@@ -15,22 +15,22 @@ C {devices/opin.sym} -600 -810 0 0 {name=p3 lab=q}
 C {devices/opin.sym} -600 -780 0 0 {name=p4 lab=qb}
 C {devices/iopin.sym} -600 -750 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -600 -720 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 -900 0 0 {name=RB w=0.5e-6 l=200e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -900 0 0 {name=RB w=0.5e-6 l=263e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -930 0 1 {name=l_RB_p lab=pbias}
 C {devices/lab_pin.sym} 0 -870 0 1 {name=l_RB_m lab=vss}
-T {Bias resistor: rppd for its small temperature coefficient. About 7 uA at tt} 60 -860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -700 0 0 {name=MB l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Bias resistor: rppd for its small temperature coefficient. About 5 uA at tt} 60 -860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -700 0 0 {name=MB l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -730 0 1 {name=l_MB_s lab=vdd}
 C {devices/lab_pin.sym} -20 -700 0 1 {name=l_MB_g lab=pbias}
 C {devices/lab_pin.sym} 20 -670 0 1 {name=l_MB_d lab=pbias}
 C {devices/lab_pin.sym} 20 -700 0 1 {name=l_MB_b lab=vdd}
-T {Bias diode} 60 -660 0 0 0.2 0.2 {}
+T {Bias diode: 1.5 um, so the bias branch draws 1.6 uA less than at 2 um and pays for the equalisers' switching. RB at 263 um keeps the tail current of the 2 um diode} 60 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MP0 l=0.3u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -530 0 1 {name=l_MP0_s lab=vdd}
 C {devices/lab_pin.sym} -20 -500 0 1 {name=l_MP0_g lab=pbias}
 C {devices/lab_pin.sym} 20 -470 0 1 {name=l_MP0_d lab=ptail}
 C {devices/lab_pin.sym} 20 -500 0 1 {name=l_MP0_b lab=vdd}
-T {Tail: four times the diode, about 24 uA at tt. Wide, so it stays saturated with little drop at ss_cold and 0.5625 V} 60 -460 0 0 0.2 0.2 {}
+T {Tail: 5.3 times the diode, about 23 uA at tt. Wide, so it stays saturated with little drop at ss_cold and 0.5625 V} 60 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MP1 l=0.3u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l_MP1_s lab=ptail}
 C {devices/lab_pin.sym} -20 -300 0 1 {name=l_MP1_g lab=inp}
@@ -174,3 +174,14 @@ C {devices/lab_pin.sym} 1220 270 0 1 {name=l_MKN2_d lab=qb}
 C {devices/lab_pin.sym} 1180 300 0 1 {name=l_MKN2_g lab=q}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l_MKN2_s lab=vss}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l_MKN2_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -100 0 0 {name=MEQ_oa l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 -130 0 1 {name=l_MEQ_oa_d lab=pn}
+C {devices/lab_pin.sym} 2280 -100 0 0 {name=l_MEQ_oa_g lab=oa}
+C {devices/lab_pin.sym} 2320 -70 0 1 {name=l_MEQ_oa_s lab=pp}
+C {devices/lab_pin.sym} 2320 -100 0 1 {name=l_MEQ_oa_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -100 0 0 {name=MEQ_ob l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2620 -130 0 1 {name=l_MEQ_ob_d lab=pp}
+C {devices/lab_pin.sym} 2580 -100 0 0 {name=l_MEQ_ob_g lab=ob}
+C {devices/lab_pin.sym} 2620 -70 0 1 {name=l_MEQ_ob_s lab=pn}
+C {devices/lab_pin.sym} 2620 -100 0 1 {name=l_MEQ_ob_b lab=vss}
+T {Equalisers: once the latch has decided, the rising oa or ob shorts pn to pp until reset, so the preamplifier starts each sample from no difference rather than from the previous sample and the latch's kick. They stay off while oa and ob rise together at the start of a decision, because pn and pp sit about 0.2 V above vss. 1 um pulls pn and pp together within about 0.2 ns. Each adds its gate and about 2 fF of wiring to oa or ob, which cost 0.08 ns of decision time at ss} 2300 -40 0 0 0.2 0.2 {}
