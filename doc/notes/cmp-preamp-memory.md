@@ -92,6 +92,9 @@ schematic.
 | ff_cold | -0.05, -0.04, -0.01 | 0.12, 0.10 | 0.12 | 0.54 |
 | ff_hot | -0.06, -0.05, -0.04 | 0.06, 0.04 | -0.06 | 0.73 |
 
+The PMOS cases are slice 6 at 0.3375 V and 0.525 V and slice 7 at 0.5625 V, the NMOS ones slice 8
+at 0.6 V and slice 9 at 0.8625 V. A negative memory leans away from the previous decision.
+
 - The PMOS slices decide in 1.32 to 1.36 ns at ss (1.23 to 1.27 ns before) and in 0.80 ns at
   tt. oa and ob carry the equalisers' gates and about 2 fF more wiring.
 - The NMOS slice 9 decides in 1.44 ns at ss_hot (1.42 ns before), because the wider slices
@@ -134,8 +137,16 @@ we have not found whether it comes from the other slices' kick or from the equal
   overlap) added to the `ped_kick` netlist at ff_hot, the worst kick fell from 4.01 to 2.59 mV,
   but at 0.3 V it rose from 1.11 to 2.59 mV, and pedestal plus kick went from 3.65 to 2.45 mV.
   We did not draw it, because the slices have no place for small capacitors yet.
+- The groups sample further apart. `cmp_skew` (extracted, run by hand) gives a skew of -49 ps
+  at tt and -60 ps at ss_cold, against -21 and -38 ps on revision 2ad380a in the same runs. The
+  NMOS preamplifier with less wiring on nn and np lags vh less, so the NMOS group samples about
+  20 ps later, and the PMOS group samples 3 to 6 ps earlier. Our 10 ps budget was already
+  missed, and the clock generator is the place to take it back.
+- `th_settle` gives 15.17 mV at ss_hot and 14.17 mV at ss_cold (15.22 and 14.16 mV in the
+  README's run A).
 - The NMOS slices have no equalisers. Adding them would slow slice 9 at ss_hot, which has the
   least margin against 1.5 ns.
-- Not run on this change: the whole `signoff run signoff/dauflash.toml` (`ramp`, `ramp400`,
-  `th_settle`, `cmp_follow`, `cmp_skew`, `agree`, `model`), `power` at corners other than tt,
-  and the offset benches at ss_cold, ss_hot and ff_cold.
+- Not run on this change: the whole `signoff run signoff/dauflash.toml`, so `ramp`, `ramp400`,
+  `cmp_follow`, `agree` and `model` at any corner, `th_settle` at tt and the ff corners,
+  `cmp_skew` at ss_hot and the ff corners, `startup` at tt and the ff corners, `power` at
+  corners other than tt, and the offset benches at ss_cold, ss_hot and ff_cold.
