@@ -12,6 +12,9 @@ th_settle: track-and-hold settling after a full-scale step in hold
 * A 1 Tohm shunt on every node lets the operating point converge with the boost nodes held only by
 * off devices, as in the other hold-node benches.
 .option rshunt=1e12
+
+* The sparse solver finds the operating point at tt, where KLU falls back to a transient one.
+.option sparse
 .param vlow=0.3 vhigh=0.9
 .csparam vlow={vlow} vhigh={vhigh}
 

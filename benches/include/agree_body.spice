@@ -11,8 +11,9 @@
 
 * Only codes are judged here, so a relative tolerance of 1e-3 is enough. It halves the run time.
 * Trapezoidal integration and a 20 ps largest step take a third fewer Newton iterations than
-* Gear at 10 ps, and gave the same codes (doc/notes/bench-whole-converter-run-time.md).
-.option reltol=1e-3 method=trap
+* Gear at 10 ps, and gave the same codes (doc/notes/bench-whole-converter-run-time.md). The
+* sparse solver finds the operating point at tt, where KLU falls back to a transient one.
+.option reltol=1e-3 method=trap sparse
 
 .param warmup=4
 .param samples=128

@@ -27,5 +27,10 @@ and collects the summary lines in `build/offsets/summary.txt`. It runs two sampl
 Every figure meets our 5 mV at every corner run, and ff_hot leaves the least margin. The ss_cold and ff_hot runs were made with one sample at a
 time (`OFFSET_JOBS=1`). ss_hot and ff_cold were not run.
 
+The table predates the wider PMOS latch (review row E3) and the equalisers and narrower bias
+diodes (E4). After E4, `signoff sim signoff/dauflash.toml offset_p --samples 30` (and offset_n)
+on revision 707d48a gave 3.53 mV (PMOS) and 3.87 mV (NMOS) at tt, and 4.59 mV and 4.39 mV at
+ff_hot, both at the end slice, schematic with the drawn wiring as loads. ss_cold was not rerun.
+
 The first cut gave 10.18 mV (offset_p) and 7.75 mV (offset_n) at tt. The sizes and the steps
 between are in the note Static preamplifier in front of each comparator slice.

@@ -15,8 +15,8 @@ Gear integration rejected 497 of them.
 
 ## Fix
 
-- The configuration names the KLU solver for every bench. On the same deck it factors the matrix
-  in 4.2 s instead of 30 s, with the same time points and the same codes.
+- The configuration names the KLU solver. On the same deck it factors the matrix in 4.2 s instead
+  of 30 s, with the same time points and the same codes.
 - `ramp`, `ramp400` and `agree` integrate with the trapezoidal rule at a 20 ps largest step. On the
   8-sample deck this took 14665 iterations instead of 21194 (KLU in both), with the same codes.
   A 20 ps step with Gear took 18868 iterations, because Gear rejected 1262 time points there.
@@ -25,6 +25,11 @@ Gear integration rejected 497 of them.
 - `startup` keeps Gear integration, because it starts every node at 0 V with `uic`. `power` keeps
   its own step and tolerance. `benches/model/noise.sp` names the sparse solver, because ngspice
   runs no `.noise` under KLU.
+- `ramp`, `ramp400`, `agree` and `th_settle` name the sparse solver as well. In the sign-off run
+  of revision 32ae2ad, KLU missed their operating point at tt: gmin and source stepping failed and
+  ngspice took its transient fallback, which signoff notes because a latch may then start
+  undecided. The sparse solver finds it by source stepping. KLU stays for the decision, kick,
+  offset, power and model block runs, whose operating points it finds.
 
 `ramp` on the full 64-sample record (`signoff sim signoff/dauflash.toml ramp`, extracted core, run
 side by side with the unchanged tree on the shared machine) gave the same code at every sample at
@@ -32,3 +37,5 @@ ss_cold and ff_cold, in 227 and 267 CPU-seconds against 485 and 619 s.
 `agree` at tt (`signoff sim signoff/dauflash.toml agree --corner tt`, same machine, revision
 2ad380a with these changes) gave 24.367 dB on transistors and a delta of 0.461 dB, as in the
 sign-off run of revision f3c60d4, in 609 s of wall time and 737 CPU-seconds for both processes.
+Both runs used KLU. With the sparse solver back in these decks, the factor time of the 8-sample
+deck suggests they take about a fifth longer. The README's run-time table has the clean-clone run.
