@@ -31,36 +31,38 @@ eleven slices, the ladder and the clock generator from their schematics.
 
 ## Results
 
-The figures below come from `signoff run signoff/dauflash.toml` of revision f3c60d4, which ended
+The figures below come from `signoff run signoff/dauflash.toml` of revision 32ae2ad, which ended
 SIGNOFF PASS ("run A"), and `signoff run signoff/core.toml` of the same revision ("run B").
-"Extracted" means the drawn core's extracted layout (capacitance only) with the rest from
-schematics, the slices outside the core carrying the drawn slices' wiring as lumped loads;
-"schematic" means no layout at all; "model" means the real-number model with parameters from
-block runs on the extracted core at the same corner and seed. The datasheet (`doc/datasheet.md`)
-has the same figures with the ports, the timing and the area. Every figure that is not met is
-listed in `signoff/pending`.
+Revision 09fc141 then named the sparse solver in `th_settle`, `ramp`, `ramp400` and `agree`,
+whose operating point at tt KLU had found only by ngspice's transient fallback; `th_settle` at tt
+gave the same 8.70 mV with it. "Extracted" means the drawn core's extracted layout (capacitance
+only) with the rest from schematics, the slices outside the core carrying the drawn slices'
+wiring as lumped loads; "schematic" means no layout at all; "model" means the real-number model
+with parameters from block runs on the extracted core at the same corner and seed. The datasheet
+(`doc/datasheet.md`) has the same figures with the ports, the timing and the area. Every figure
+that is not met is listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | View | Bench | Run |
 |---|---|---|---|---|---|---|---|---|---|
 | ramp_codes_tt, ramp_codes | 16 codes | 16 | 16 | 16 | 16 | 16 | extracted | `ramp` | A |
 | startup | ≤ 8 cycles | 2 | 2 | 2 | 2 | 2 | extracted | `startup` | A |
-| th_settle | ≤ 18.75 mV | 8.89 | 15.22 | 14.16 | 8.62 | 8.71 | extracted | `th_settle` | A |
-| pedestal_kickback | ≤ 9 mV | 2.66 | 4.22 | 4.35 | 1.28 | 1.44 | extracted | `ped_kick` | A |
-| comparator_decision | ≤ 1.5 ns | 0.86 | 1.42 | 1.30 | 0.53 | 0.71 | extracted | `cmp_decide` | A |
-| offset_sigma_pmos | ≤ 7.5 mV | 3.54 | | | | | schematic with wire loads, 30 samples | `offset_p` | A |
-| offset_sigma_nmos | ≤ 7.5 mV | 3.90 | | | | | schematic with wire loads, 30 samples | `offset_n` | A |
-| power | ≤ 2.4 mW | 2.30 | | | | | extracted | `power` | A |
-| model_sndr (seeds 1, 2) | ≥ 22.5 dB | 24.95, 24.88 | 23.89, 24.08 | 23.90, 24.07 | 25.10, 25.19 | 25.01, 24.95 | model | `model` | A |
-| model_agreement | ≤ 1.5 dB | 0.46 (transistors 24.37 dB, model 24.83 dB) | | | | | model and extracted | `agree` | A |
+| th_settle | ≤ 18.75 mV | 8.70 | 15.17 | 14.17 | 8.46 | 8.52 | extracted | `th_settle` | A |
+| pedestal_kickback | ≤ 9 mV | 4.46 | 5.21 | 4.98 | 3.65 | 3.65 | extracted | `ped_kick` | A |
+| comparator_decision | ≤ 1.5 ns | 0.87 | 1.44 | 1.36 | 0.54 | 0.73 | extracted | `cmp_decide` | A |
+| offset_sigma_pmos | ≤ 7.5 mV | 3.53 | | | | | schematic with wire loads, 30 samples | `offset_p` | A |
+| offset_sigma_nmos | ≤ 7.5 mV | 3.87 | | | | | schematic with wire loads, 30 samples | `offset_n` | A |
+| power | ≤ 2.4 mW | 2.29 | | | | | extracted | `power` | A |
+| model_sndr (seeds 1, 2) | ≥ 22.5 dB | 24.77, 24.95 | 24.46, 24.77 | 24.25, 24.52 | 25.12, 25.48 | 25.13, 25.32 | model | `model` | A |
+| model_agreement | ≤ 1.5 dB | 0.17 (transistors 24.73 dB, model 24.91 dB) | | | | | model and extracted | `agree` | A |
 | encoder_bench, encoder_reset | 0 | 0, 0 | | | | | RTL | `encoder_tb`, `encoder_reset` | A |
 | encoder setup and hold slack | ≥ 0 ns | 0.10, 0.31 | | | | | routed | `encoder_flow` | A |
 | encoder_route_violations | 0 | 0 | | | | | routed | `encoder_flow` | A |
 | ramp_codes_400 (stretch) | 16 codes | 16 | | | | | extracted | `ramp400` | A |
-| model_sndr_24 (stretch) | ≥ 24 dB | 24.95, 24.88 | 23.89 (missed), 24.08 | 23.90 (missed), 24.07 | 25.10, 25.19 | 25.01, 24.95 | model | `model` | A |
-| core_settle (core alone) | ≤ 18.75 mV | 9.14 | 11.66 | 11.25 | 9.56 | 9.49 | extracted | `core_settle` | B |
+| model_sndr_24 (stretch) | ≥ 24 dB | 24.77, 24.95 | 24.46, 24.77 | 24.25, 24.52 | 25.12, 25.48 | 25.13, 25.32 | model | `model` | A |
+| core_settle (core alone) | ≤ 18.75 mV | 9.04 | 11.68 | 11.27 | 9.45 | 9.38 | extracted | `core_settle` | B |
 | core_decisions (core alone) | 0 wrong | 0 | 0 | 0 | 0 | 0 | extracted | `core_decisions` | B |
 
-The drawn core's area is 57900 um² (`core.area_um2`, run B). It passes the kit's KLayout DRC with
+The drawn core's area is 67600 um² (`core.area_um2`, run B). It passes the kit's KLayout DRC with
 no error and matches its schematic in LVS. All four planted faults were caught in runs A and B:
 the layout fault (slice 7's input on the tap 6 bus) by LVS, the weak boost charging device and
 the narrow hold switch in `th` by `th_settle`, and the broken bubble correction by `encoder_tb`.
@@ -69,21 +71,25 @@ Extra figures of run A:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| Pedestal alone, worst over inputs (mV) | 2.10 | 3.79 | 3.83 | 0.40 | 0.53 | `ped_kick` |
-| Kick, worst over inputs (mV) | 0.58 | 0.60 | 0.59 | 0.73 | 0.71 | `ped_kick` |
+| Pedestal alone, worst over inputs (mV) | 2.10 | 3.77 | 3.81 | 0.41 | 0.52 | `ped_kick` |
+| Kick, worst over inputs (mV) | 2.82 | 1.95 | 1.49 | 3.82 | 4.01 | `ped_kick` |
 | Voltage across Cb at the hold edge (V) | 1.084 | 0.964 | 0.958 | 1.186 | 1.185 | `th_settle` |
 | Largest abs(Vgs), abs(Vgd), abs(Vds) in th (V) | 1.50 | 1.45 | 1.50 | 1.54 | 1.48 | `th_settle` |
-| Slice memory, worst slice (mV) | 0.50 | 1.07 | 1.08 | 0.20 | 0.22 | `cmp_decide` |
-| Group skew delay_p - delay_n, seeds 1, 2 (ps) | -46, -41 | -48, -43 | -66, -60 | -47, -41 | -42, -37 | `model` (block runs) |
+| Slice memory, worst slice (mV) | 0.16 | 0.40 | 0.43 | 0.12 | -0.06 | `cmp_decide` |
+| Group skew delay_p - delay_n, seeds 1, 2 (ps) | -50, -54 | -41, -45 | -64, -64 | -53, -55 | -49, -53 | `model` (block runs) |
+
+The kick grew with the preamplifier equalisers of review row E4, which took the slice memory
+under our 0.5 mV budget (`doc/notes/cmp-preamp-memory.md`).
 
 Figures from other runs, named with each:
 
 - DNL and INL from the model at every corner and both seeds (`make linearity`, revision
-  f3c60d4): worst DNL -0.269 LSB and worst INL 0.229 LSB, both at ff_hot (`doc/linearity.md`).
+  f3c60d4, before E4): worst DNL -0.269 LSB and worst INL 0.229 LSB, both at ff_hot
+  (`doc/linearity.md`). They were not rerun after E4.
 - Offset sigma over 30 samples at ss_cold and ff_hot (schematic, `make offsets-corners`, before
-  the PMOS latch of E3): `doc/offsets.md`.
-- The crossings of the ranges (extracted): `doc/crossings.md`, with cmp_decide, ped_kick and
-  offset_p rerun on the new PMOS slices.
+  E3), and at tt and ff_hot after E4: `doc/offsets.md`.
+- The crossings of the ranges (extracted): `doc/crossings.md`, last rerun on the slices of E3 and
+  not on those of E4.
 
 ## Run time
 

@@ -49,3 +49,7 @@ decision time was close to the limit at every crossing (1.33 to 1.43 ns); with t
 latch it is 0.85 to 0.99 ns. The memory is still above our 0.5 mV budget at fs_typ and
 tt_pass_wcs, from the PMOS slices. Five samples give only a rough sigma, and they are the same
 five seeds at each crossing. No crossing needed a row of its own.
+
+The slices changed again after these runs: the PMOS slices gained equalisers on the preamplifier
+outputs, both slice types narrower bias diodes, and the drawn slices a new row order (E4 in the
+design review). The crossings were not rerun on them.
