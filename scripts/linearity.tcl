@@ -119,6 +119,21 @@ proc linearity::document {path files} {
         dict lappend runs [dict get $params corner] [list [dict get $params seed] $result]
     }
 
+    # The revision is read before the document is opened, which would make the tree dirty.
+    if {[catch {exec git -C [file dirname [info script]] describe --always --dirty} revision]} {
+        set revision "unknown (no git)"
+    }
+    set root [file normalize [file join [file dirname [info script]] ..]]/
+    set folders {}
+    foreach file $files {
+        set folder [file dirname [file dirname [file normalize $file]]]
+        if {[string first $root $folder] == 0} {
+            set folder [string range $folder [string length $root] end]
+        }
+        lappend folders $folder
+    }
+    set folders [lsort -unique $folders]
+
     set handle [open $path w]
     puts $handle "# Linearity from the model\n"
     puts $handle "These figures come from the real-number model, with the parameter files that the `model`"
@@ -129,10 +144,8 @@ proc linearity::document {path files} {
     puts $handle "They were made by `make linearity`, which runs"
     puts $handle "`signoff sim signoff/dauflash.toml model --corner C --samples 2` at each corner and then"
     puts $handle "`tclsh scripts/linearity.tcl --doc doc/linearity.md` on the parameter files that it wrote."
-    if {[catch {exec git -C [file dirname [info script]] describe --always --dirty} revision]} {
-        set revision "unknown (no git)"
-    }
-    puts $handle "This file was written at revision $revision.\n"
+    puts $handle "This file was written at revision $revision from the parameter files in"
+    puts $handle "[join $folders {, }].\n"
     puts $handle "## Worst values\n"
     puts $handle "| Corner | Seed | Block runs | Worst DNL (LSB) | Worst INL (LSB) |"
     puts $handle "|---|---|---|---|---|"
