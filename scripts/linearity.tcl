@@ -141,7 +141,7 @@ proc linearity::document {path files} {
     puts $handle "from $vstart to $vstop V in $samples samples at 250 MS/s, and the transition levels follow"
     puts $handle "from the code histogram. DNL and INL are in LSB of the endpoint fit, (T15 - T1) / 14, so"
     puts $handle "offset and gain are not in them. INL is given at each transition, DNL for each inner code.\n"
-    puts $handle "They were made by `make linearity`, which runs"
+    puts $handle "`make linearity` runs"
     puts $handle "`signoff sim signoff/dauflash.toml model --corner C --samples 2` at each corner and then"
     puts $handle "`tclsh scripts/linearity.tcl --doc doc/linearity.md` on the parameter files that it wrote."
     puts $handle "This file was written at revision $revision from the parameter files in"
