@@ -9,7 +9,7 @@ offset and gain are not in them. INL is given at each transition, DNL for each i
 `make linearity` runs
 `signoff sim signoff/dauflash.toml model --corner C --samples 2` at each corner and then
 `tclsh scripts/linearity.tcl --doc doc/linearity.md` on the parameter files that it wrote.
-This file was written at revision 0ae10fa from the parameter files in
+This file was written at revision fadb500 from the parameter files in
 build/signoff/dauflash/spec/model.
 
 ## Worst values
