@@ -151,9 +151,11 @@ found. Each row names the bench or the recorded run that covers it.
      - medium
      - Both comparator clocks come through the same number of stages with matched loads, and
        both groups have the same preamplifier time constant.
-     - ``cmp_skew``, run by hand at each corner because it has no row: within 2 ps on the
-       schematic, but 36 ps at tt and 102 ps at ss_cold on the drawn core, so the finding stays
-       open in ``signoff/pending``.
+     - The ``model`` bench's block runs print both groups' sampling delays at every corner and
+       seed. On the drawn core the PMOS group samples 41 to 64 ps early (run of revision
+       32ae2ad), because its preamplifier outputs settle more slowly than the NMOS ones, so the
+       finding stays open in ``signoff/pending``. Three clock generator changes that were tried
+       are in ``doc/notes/cmp-group-skew.md``.
    * - D5
      - ``cmp_decide`` found the trip point under one history and tested the -1 mV case under the
        other, so memory of 0.5 mV already failed it.

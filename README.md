@@ -83,9 +83,9 @@ under our 0.5 mV budget (`doc/notes/cmp-preamp-memory.md`).
 
 Figures from other runs, named with each:
 
-- DNL and INL from the model at every corner and both seeds (`make linearity`, revision
-  f3c60d4, before E4): worst DNL -0.269 LSB and worst INL 0.229 LSB, both at ff_hot
-  (`doc/linearity.md`). They were not rerun after E4.
+- DNL and INL from the model at every corner and both seeds, on the parameter files of run A
+  (`scripts/linearity.tcl`): worst DNL 0.328 LSB (ff_hot) and worst INL 0.257 LSB (ss_hot)
+  (`doc/linearity.md`).
 - Offset sigma over 30 samples at ss_cold and ff_hot (schematic, `make offsets-corners`, before
   E3), and at tt and ff_hot after E4: `doc/offsets.md`.
 - The crossings of the ranges (extracted): `doc/crossings.md`, last rerun on the slices of E3 and

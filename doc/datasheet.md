@@ -28,7 +28,7 @@ takes it. The encoder's constraints are in `flow/encoder/encoder.sdc`.
 
 ## Figures
 
-"Run A" is `signoff run signoff/dauflash.toml` of revision f3c60d4 (SIGNOFF PASS), and "run B"
+"Run A" is `signoff run signoff/dauflash.toml` of revision 32ae2ad (SIGNOFF PASS), and "run B"
 is `signoff run signoff/core.toml` of the same revision. "Extracted" means the drawn core from its
 layout (capacitance only) with the other blocks from their schematics, the slices outside the core
 carrying the drawn slices' wiring as lumped loads. Model figures come from the real-number model
@@ -38,48 +38,49 @@ with parameters from block runs on the extracted core at the same corner and see
 |---|---|---|---|---|---|---|---|---|
 | Codes on a full-scale ramp | 16 | 16 | 16 | 16 | 16 | 16 | extracted | A |
 | Start-up (cycles) | ≤ 8 | 2 | 2 | 2 | 2 | 2 | extracted | A |
-| T/H settling error (mV) | ≤ 18.75 | 8.89 | 15.22 | 14.16 | 8.62 | 8.71 | extracted | A |
-| Pedestal plus kickback (mV) | ≤ 9 | 2.66 | 4.22 | 4.35 | 1.28 | 1.44 | extracted | A |
-| Decision at 1 mV (ns) | ≤ 1.5 | 0.86 | 1.42 | 1.30 | 0.53 | 0.71 | extracted | A |
-| Slice memory, worst slice (mV) | | 0.50 | 1.07 | 1.08 | 0.20 | 0.22 | extracted | A |
-| Offset sigma, PMOS / NMOS, 30 samples (mV) | ≤ 7.5 | 3.54 / 3.90 | | | | | schematic with wire loads | A |
-| Power (mW) | ≤ 2.4 | 2.30 | | | | | extracted | A |
-| SNDR at 123.05 MHz, -0.5 dBFS, seeds 1 and 2 (dB) | ≥ 22.5 | 24.95, 24.88 | 23.89, 24.08 | 23.90, 24.07 | 25.10, 25.19 | 25.01, 24.95 | model | A |
-| SNDR of the transistors on the same record (dB) | | 24.37 | | | | | extracted | A |
-| Model against transistors (dB) | ≤ 1.5 | 0.46 | | | | | model and extracted | A |
-| Core area (um²) | | 57900 | | | | | drawn | B |
+| T/H settling error (mV) | ≤ 18.75 | 8.70 | 15.17 | 14.17 | 8.46 | 8.52 | extracted | A |
+| Pedestal plus kickback (mV) | ≤ 9 | 4.46 | 5.21 | 4.98 | 3.65 | 3.65 | extracted | A |
+| Decision at 1 mV (ns) | ≤ 1.5 | 0.87 | 1.44 | 1.36 | 0.54 | 0.73 | extracted | A |
+| Slice memory, worst slice (mV) | | 0.16 | 0.40 | 0.43 | 0.12 | -0.06 | extracted | A |
+| Offset sigma, PMOS / NMOS, 30 samples (mV) | ≤ 7.5 | 3.53 / 3.87 | | | | | schematic with wire loads | A |
+| Power (mW) | ≤ 2.4 | 2.29 | | | | | extracted | A |
+| SNDR at 123.05 MHz, -0.5 dBFS, seeds 1 and 2 (dB) | ≥ 22.5 | 24.77, 24.95 | 24.46, 24.77 | 24.25, 24.52 | 25.12, 25.48 | 25.13, 25.32 | model | A |
+| SNDR of the transistors on the same record (dB) | | 24.73 | | | | | extracted | A |
+| Model against transistors (dB) | ≤ 1.5 | 0.17 | | | | | model and extracted | A |
+| Core area (um²) | | 67600 | | | | | drawn | B |
 
-The stretch row model_sndr_24 (24 dB) is missed at ss_hot and ss_cold with seed 1 (23.89 and
-23.90 dB) in run A; the 22.5 dB row is met at every corner and seed. The offset figures at tt come from the schematic slices with
-the drawn wiring as loads, as `offset_p` and `offset_n` simulate them.
+The stretch row model_sndr_24 (24 dB) is met at every corner and seed in run A, at 24.25 dB at
+worst (ss_cold, seed 1). The offset figures at tt come from the schematic slices with the drawn
+wiring as loads, as `offset_p` and `offset_n` simulate them. The PMOS and NMOS slices sample 41
+to 64 ps apart (model block runs of run A), against our own 10 ps budget (`signoff/pending`).
 
 ## Linearity
 
-DNL and INL from the model on a slow ramp, with the parameter files of `make linearity` at
-revision f3c60d4 (both seeds at every corner, block runs on the extracted core). The worst DNL is
--0.269 LSB (ff_hot, seed 1, code 10) and the worst INL 0.229 LSB (ff_hot, seed 2, transition 2);
-every corner and seed is in `doc/linearity.md`. The plot below is the model at tt, seed 1, from
-the parameter file of run A (`make linearity-plot PARAMS=...`).
+DNL and INL from the model on a slow ramp, with the parameter files of run A (both seeds at every
+corner, block runs on the extracted core), from `scripts/linearity.tcl`. The worst DNL is 0.328
+LSB (ff_hot, seed 1, code 10) and the worst INL 0.257 LSB (ss_hot, seed 1, transition 6); every
+corner and seed is in `doc/linearity.md`. The plot below is the model at tt, seed 1, from the
+parameter file of run A (`make linearity-plot PARAMS=...`).
 
 ![DNL and INL, model, tt](linearity_tt.png)
 
 ## Spectrum
 
-The model's spectrum at its worst corner in run A (ss_hot, seed 1, 23.89 dB), from `make spectrum
+The model's spectrum at its worst corner in run A (ss_cold, seed 1, 24.25 dB), from `make spectrum
 PARAMS=...` on that run's parameter file.
 
-![Spectrum, model, ss_hot](spectrum_ss_hot.png)
+![Spectrum, model, ss_cold](spectrum_ss_cold.png)
 
 ## Area
 
 | Part | Area (um²) | Source |
 |---|---|---|
-| Drawn core: track-and-hold, slices 6 to 9, taps 6 to 9 | 57900 | signoff LVS of the drawn core (run B) |
-| Eleven other slices | 69900 | estimate: 5 x 6288 and 6 x 6407 from the slices drawn alone by `layout/core.tcl` (LAYOUT_CELL), not part of the product layout |
+| Drawn core: track-and-hold, slices 6 to 9, taps 6 to 9 | 67600 | signoff LVS of the drawn core (run B) |
+| Eleven other slices | 86400 | estimate: 5 x 8065 and 6 x 7686 from the slices drawn alone by `layout/core.tcl` (LAYOUT_CELL), not part of the product layout |
 | Rest of the ladder | 4500 | estimate from its eleven 18 um tap capacitors and spacing |
 | Clock generator | 600 | estimate from its 42 devices |
 | Encoder | 18225 | the flow's die of 135 x 135 um |
-| Total | about 151100 | estimate |
+| Total | about 177300 | estimate |
 
 The core's layout:
 
