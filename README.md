@@ -93,28 +93,31 @@ Figures from other runs, named with each:
 
 ## Run time
 
-The table gives each bench's runs in run A, timed from each run's start to its log's last write
-while up to seven ran together on eight cores, so each time bounds that run's CPU time from above.
-Run A took 38 minutes of wall time and 170 CPU-minutes of user time with seven jobs; run B took
-1 minute and 5 CPU-minutes. The whole `.ci/run` on a clean clone of revision a0aefea (CI=true,
-empty HOME, eight cores) took 2608 s of wall time and 208 CPU-minutes of user time, over the aims
-of 30 minutes and 180 CPU-minutes (`signoff/pending`); it prints its wall time last.
+The table gives each bench's runs in the clean-clone `.ci/run` of revision 09fc141 (CI=true,
+empty HOME, eight cores), timed from each run's start to its log's last write while up to eight
+ran together, so each time bounds that run's CPU time from above. That `.ci/run` exited 0 after
+1616 s of wall time (it prints its wall time last) and 138 CPU-minutes of user time, inside the
+aims of 30 minutes and 180 CPU-minutes. Its sign-off of `signoff/dauflash.toml` took 1420 s for
+the rows and 75 s for the faults, and `signoff/core.toml` about a minute. `agree` ends the
+sign-off. It runs the model's block runs beside its transistor run, and the whole-converter
+benches integrate with the trapezoidal rule at a 20 ps step
+(`doc/notes/bench-whole-converter-run-time.md`).
 
 | Bench | Runs | Longest run (s) | Sum of runs (s) |
 |---|---|---|---|
-| `ramp` | 5 corners | 488 | 2075 |
-| `ramp400` | tt | 353 | 353 |
-| `startup` | 5 corners | 101 | 445 |
-| `power` | tt | 300 | 300 |
-| `th_settle` | 5 corners | 28 | 129 |
-| `ped_kick` | 5 corners | 280 | 1304 |
-| `cmp_decide` | 5 corners | 461 | 2083 |
-| `offset_p` | 30 samples at tt | 10 | 221 |
-| `offset_n` | 30 samples at tt | 12 | 258 |
-| `model` | 5 corners, 2 seeds | 192 | 1693 |
-| `agree` | tt | 1056 | 1056 |
-| `encoder_flow` | one flow | 76 | 76 |
-| faults | 3 faults in run A | | 83 |
+| `ramp` | 5 corners | 394 | 1652 |
+| `ramp400` | tt | 272 | 272 |
+| `startup` | 5 corners | 95 | 434 |
+| `power` | tt | 170 | 170 |
+| `th_settle` | 5 corners | 31 | 131 |
+| `ped_kick` | 5 corners | 214 | 906 |
+| `cmp_decide` | 5 corners | 346 | 1584 |
+| `offset_p` | 30 samples at tt | 9 | 197 |
+| `offset_n` | 30 samples at tt | 7 | 179 |
+| `model` | 5 corners, 2 seeds | 176 | 1489 |
+| `agree` | tt | 668 | 668 |
+| `encoder_flow` | one flow | 84 | 84 |
+| faults | 3 faults | | 75 |
 
 ## Commands
 
