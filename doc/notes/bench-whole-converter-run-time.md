@@ -39,3 +39,7 @@ ss_cold and ff_cold, in 227 and 267 CPU-seconds against 485 and 619 s.
 sign-off run of revision f3c60d4, in 609 s of wall time and 737 CPU-seconds for both processes.
 Both runs used KLU. With the sparse solver back in these decks, the factor time of the 8-sample
 deck suggests they take about a fifth longer. The README's run-time table has the clean-clone run.
+
+The clean-clone CI run of revision 09fc141 then took 1616 s on eight cores and 138 CPU-minutes.
+Its `agree` run took 668 s and its longest `ramp` run 394 s, within their time-outs of 25 and 16
+minutes.
