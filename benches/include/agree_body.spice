@@ -11,9 +11,10 @@
 
 * Only codes are judged here, so a relative tolerance of 1e-3 is enough. It halves the run time.
 * Trapezoidal integration and a 20 ps largest step take a third fewer Newton iterations than
-* Gear at 10 ps, and gave the same codes (doc/notes/bench-whole-converter-run-time.md). The
-* sparse solver finds the operating point at tt, where KLU falls back to a transient one.
-.option reltol=1e-3 method=trap sparse
+* Gear at 10 ps, and gave the same codes (doc/notes/bench-whole-converter-run-time.md). KLU finds
+* the operating point only by ngspice's transient fallback, but the four warm-up periods set every
+* latch before the first counted sample, and the 128 codes equal the sparse solver's.
+.option reltol=1e-3 method=trap
 
 .param warmup=4
 .param samples=128

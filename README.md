@@ -33,7 +33,7 @@ eleven slices, the ladder and the clock generator from their schematics.
 
 The figures below come from `signoff run signoff/dauflash.toml` of revision 32ae2ad, which ended
 SIGNOFF PASS ("run A"), and `signoff run signoff/core.toml` of the same revision ("run B").
-Revision 09fc141 then named the sparse solver in `th_settle`, `ramp`, `ramp400` and `agree`,
+Revision 09fc141 then named the sparse solver in `th_settle`, `ramp` and `ramp400`,
 whose operating point at tt KLU had found only by ngspice's transient fallback; `th_settle` at tt
 gave the same 8.70 mV with it. "Extracted" means the drawn core's extracted layout (capacitance
 only) with the rest from schematics, the slices outside the core carrying the drawn slices'
@@ -116,6 +116,9 @@ benches integrate with the trapezoidal rule at a 20 ps step
 | `offset_n` | 30 samples at tt | 7 | 179 |
 | `model` | 5 corners, 2 seeds | 176 | 1489 |
 | `agree` | tt | 668 | 668 |
+
+With the sparse solver `agree` took over our 10 minutes a run, so it went back to KLU after
+this run. With KLU it took 389 s in run A and gave the same 128 codes.
 | `encoder_flow` | one flow | 84 | 84 |
 | faults | 3 faults | | 75 |
 

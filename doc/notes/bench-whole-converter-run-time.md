@@ -25,7 +25,7 @@ Gear integration rejected 497 of them.
 - `startup` keeps Gear integration, because it starts every node at 0 V with `uic`. `power` keeps
   its own step and tolerance. `benches/model/noise.sp` names the sparse solver, because ngspice
   runs no `.noise` under KLU.
-- `ramp`, `ramp400`, `agree` and `th_settle` name the sparse solver as well. In the sign-off run
+- `ramp`, `ramp400` and `th_settle` name the sparse solver as well. In the sign-off run
   of revision 32ae2ad, KLU missed their operating point at tt: gmin and source stepping failed and
   ngspice took its transient fallback, which signoff notes because a latch may then start
   undecided. The sparse solver finds it by source stepping. KLU stays for the decision, kick,
@@ -43,3 +43,9 @@ deck suggests they take about a fifth longer. The README's run-time table has th
 The clean-clone CI run of revision 09fc141 then took 1616 s on eight cores and 138 CPU-minutes.
 Its `agree` run took 668 s and its longest `ramp` run 394 s, within their time-outs of 25 and 16
 minutes.
+
+With the sparse solver `agree` took 639 s in the clean-clone run of revision 18326a0, over our
+10 minutes a run. It went back to KLU. Its operating point at tt then comes from ngspice's
+transient fallback, but four warm-up periods set every latch before the first counted sample.
+The 128 transistor codes of the sign-off run of revision 32ae2ad (KLU, 389 s) and of that
+clean-clone run (sparse) are the same, at 24.732 dB.
