@@ -230,3 +230,10 @@ The model's agreement run and the slice benches found E1 and E2, and the decisio
        pay for the equalisers' power (``doc/notes/cmp-preamp-memory.md``).
      - ``cmp_decide`` at every corner, ``ped_kick`` for the equalisers' kick on vh, and
        ``power``.
+   * - E5
+     - The datasheet put d 0.5 to 1.1 ns after clk, the encoder clock alone, without the
+       flip-flops' clock-to-output.
+     - low
+     - The datasheet gives the 2.0 ns output constraint
+       (``doc/notes/datasheet-code-delay.md``).
+     - ``encoder_flow``.
