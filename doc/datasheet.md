@@ -23,14 +23,14 @@ The input is tracked while clk is high and held at its falling edge. The compara
 the hold edge by 0.55 to 0.85 ns, and the encoder clock comes 4.50 to 5.12 ns after the rising edge
 of clk (model block runs, extracted core, all corners). The encoder's output register takes the
 code on that clock, so the code of the sample held in cycle n appears on d no later than 2.0 ns
-after the rising edge of clk that starts cycle n + 2. This is the output constraint of the encoder,
-which the routed encoder meets at its slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty
-corners with 0.10 ns of setup slack at worst (run A, under Figures). The constraint places the
-encoder clock at 5.09 ns (ss_cold in its table of instants), 0.03 ns before the latest instant
-above, which that slack covers. d changes only after the encoder clock, so the code stays until at
-least 0.50 ns after the rising edge of clk that starts cycle n + 3. A register on that edge takes
-it with up to 2.0 ns of setup time and 0.50 ns of hold time. The encoder's constraints are in
-`flow/encoder/encoder.sdc`.
+after the rising edge of clk that starts cycle n + 2. This is the output constraint in
+`flow/encoder/encoder.sdc`, which the routed encoder meets at its slow (1.08 V, 125 °C) and fast
+(1.32 V, -40 °C) Liberty corners with 0.10 ns of setup slack at worst (run A, under Figures). The
+constraint places the encoder clock at 5.09 ns (ss_cold, `encoder_clocks` on the extracted core, as
+recorded in that file), 0.03 ns before the latest instant above, which that slack covers. d changes
+only after the encoder clock, so the code stays until at least 0.50 ns after the rising edge of clk
+that starts cycle n + 3. A register on that edge takes it with up to 2.0 ns of setup time and 0.50
+ns of hold time.
 
 ## Figures
 
